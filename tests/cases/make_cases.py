@@ -1,0 +1,216 @@
+# ============================================================================
+# make_cases.py       writes the measurement test waveforms
+# ============================================================================
+"""Writes the waveform files of tests/cases/ (generated, committed with this
+script).  Each file is in ngspice wrdata form with known figures, stated in
+tests/test_measure.py."""
+
+import math
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def times(stop, points):
+    # uneven steps, as a transient writes them
+    grid = []
+    t = 0.0
+    step = stop / points
+    index = 0
+    while t < stop:
+        grid.append(t)
+        t += step * (0.5 if index % 3 == 0 else 1.25)
+        index += 1
+    grid.append(stop)
+    return grid
+
+
+def write(name, header, rows):
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+
+
+HEADER = ["time", "v(vss)", "v(vl)", "v(vh)", "v(vin)", "iin"]
+
+
+# ----------------------------------------------------------------------------
+# load1: sine ripple, one dip, constant input
+# ----------------------------------------------------------------------------
+# layer 1 = 1.40 V + 20 mV sin(2 pi 4 MHz t), with a dip to 1.35 V at 0.5 us;
+# input 4.5 V at 0.5 mA; layers 2 and 3 at 1.55 V
+def load1_sine():
+    rows = []
+    for t in times(3e-6, 3000):
+        layer1 = 1.40 + 0.020 * math.sin(2 * math.pi * 4e6 * t)
+        layer1 -= 0.070 * max(0.0, 1 - abs(t - 0.5e-6) / 0.1e-6)
+        rows.append([t, 0.0, layer1, layer1 + 1.55, 4.5, 0.5e-3])
+    write("load1_sine.dat", HEADER, rows)
+
+
+# layer 1 rises 1.40 -> 1.45 V over the window, so the stored energy grows;
+# the rails are lifted 0.2 V above ground to catch a missing VSS term
+def load1_ramp():
+    rows = []
+    for t in times(3e-6, 3000):
+        layer1 = 1.40 + 0.05 * min(max((t - 1.5e-6) / 1.5e-6, 0.0), 1.0)
+        rows.append([t, 0.2, 0.2 + layer1, 1.7 + layer1, 4.7, 0.5e-3])
+    write("load1_ramp.dat", HEADER, rows)
+
+
+# ----------------------------------------------------------------------------
+# startup: layers cross 1.32 V for the last time at known instants
+# ----------------------------------------------------------------------------
+def startup(name, last_cross, peak_layer):
+    rows = []
+    for t in times(2.7e-6, 1350):
+        volts = []
+        for layer in range(3):
+            cross = last_cross[layer]
+            # linear through 1.32 V at `cross`, clipped to 1.0..1.5 V
+            v = 1.32 + 0.5e6 * (t - cross)
+            v = min(max(v, 1.0), 1.5)
+            if layer == peak_layer and 2.0e-6 < t < 2.2e-6:
+                v = 1.5 + 0.4 * (1 - abs(t - 2.1e-6) / 0.1e-6)
+            volts.append(v)
+        vl = volts[0]
+        vh = vl + volts[1]
+        vin = vh + volts[2]
+        rows.append([t, 0.0, vl, vh, vin, 1e-4])
+    write(name, HEADER, rows)
+
+
+# ----------------------------------------------------------------------------
+# alone: each layer's dip inside its own window, a deeper one outside it
+# ----------------------------------------------------------------------------
+def dip(t, centre, depth, width=0.05e-6):
+    return depth * max(0.0, 1 - abs(t - centre) / width)
+
+
+def alone():
+    rows = []
+    for t in times(1.6e-6, 1600):
+        layer1 = 1.50
+        layer2 = 1.50 - dip(t, 0.4e-6, 0.15) - dip(t, 1.2e-6, 0.30)
+        layer3 = 1.50 - dip(t, 1.1e-6, 0.17) - dip(t, 0.5e-6, 0.30)
+        rows.append([t, 0.0, layer1, layer1 + layer2, layer1 + layer2 + layer3, 1e-4])
+    write("alone_dips.dat", HEADER, rows)
+
+
+# ----------------------------------------------------------------------------
+# reset: layer 1 dips to 1.25 V before release (1.3 us) and to 1.30 V after
+# it, then stays above 1.32 V from 1.613 us; layer 3 peaks at 1.8 V in reset
+# ----------------------------------------------------------------------------
+def reset():
+    rows = []
+    for t in times(2e-6, 2000):
+        layer1 = 1.45 - dip(t, 0.9e-6, 0.20) - dip(t, 1.6e-6, 0.15, width=0.1e-6)
+        layer3 = 1.50 + dip(t, 1.0e-6, 0.30)
+        rows.append([t, 0.0, layer1, layer1 + 1.5, layer1 + 1.5 + layer3, 1e-4])
+    write("reset_release.dat", HEADER, rows)
+
+
+# ----------------------------------------------------------------------------
+# controller nets: unit 0 and 3 toggle every 10 ns cycle, unit 1 every other
+# cycle, unit 2 never; group bit 0 always set, bit 1 for the second half of
+# the window (1.5..3 us)
+# ----------------------------------------------------------------------------
+def controller():
+    header = ["time", "v(vl)"] + [f"v(xdut.st{unit})" for unit in range(4)] + \
+             [f"v(xdut.xctrl.group_{unit})" for unit in range(4)]
+    rows = []
+    for t in times(3e-6, 3000):
+        cycle = int((t + 5e-9) // 10e-9)
+        states = [cycle % 2, (cycle // 2) % 2, 0, (cycle + 1) % 2]
+        group = [1, 1 if t >= 2.25e-6 else 0, 0, 0]
+        rows.append([t, 1.4] + [1.4 * bit for bit in states] + [1.4 * bit for bit in group])
+    write("controller_toggles.dat", header, rows)
+
+
+# ----------------------------------------------------------------------------
+# dr3: CMP2 follows the layer-2 latch Q2 except in cycles 20, 41 and 77
+# ----------------------------------------------------------------------------
+def dr3():
+    rows = []
+    for t in times(850e-9, 8500):
+        cycle = int(t // 10e-9)
+        clock = 1.5 if (t % 10e-9) < 5e-9 else 0.0
+        below = (cycle // 3) % 2
+        held = below ^ (cycle in (20, 41, 77))
+        rows.append([t, clock, 1.5, 3.0, 1.5 + 1.5 * below, 1.5 * held])
+    write("dr3_three_misses.dat", ["time", "v(clk)", "v(vl)", "v(vh)", "v(q2)", "v(cmp2)"], rows)
+
+
+# ----------------------------------------------------------------------------
+# dr4: three ramps through 1.40 V; decision k trips DELAY[k] past the threshold
+# ----------------------------------------------------------------------------
+DR4_RATIO = 0.75 / 1.40
+DR4_SLOPES = {"a": -0.7e6, "b": -0.1e6, "c": 0.7e6}
+
+
+def dr4_layer(name, t):
+    start = 1.45 if DR4_SLOPES[name] < 0 else 1.35
+    if name == "b":
+        start = 1.41
+    return start + DR4_SLOPES[name] * max(t - 100e-9, 0.0)
+
+
+def dr4(file_name, delay):
+    header = ["time", "v(clk)"]
+    for name in "abc":
+        header += [f"v(vh{name})", f"v(tap{name})", f"v(q{name})", f"v(xc{name}.inpi)"]
+    tripped = {name: False for name in "abc"}
+    rows = []
+    for t in times(520e-9, 4160):
+        phase = t % 10e-9
+        clock = 1.5 if phase < 5e-9 else 0.0
+        row = [t, clock]
+        for name in "abc":
+            layer = dr4_layer(name, t)
+            edge = t - phase
+            sampled = dr4_layer(name, edge)
+            beyond = (1.40 - sampled) if DR4_SLOPES[name] < 0 else (sampled - 1.40)
+            if edge >= 100e-9 and beyond > delay[name] and phase > 2e-9:
+                tripped[name] = True
+            below = tripped[name] if DR4_SLOPES[name] < 0 else not tripped[name]
+            row += [layer, DR4_RATIO * layer, layer * below, 0.75]
+        rows.append(row)
+    write(file_name, header, rows)
+
+
+# ----------------------------------------------------------------------------
+# garbled files
+# ----------------------------------------------------------------------------
+def garbled():
+    good = ["0.0 0.0 1.5 3.0 4.5 1e-4", "1e-9 0.0 1.5 3.0 4.5 1e-4", "2e-9 0.0 1.5 3.0 4.5 1e-4"]
+    head = " ".join(HEADER)
+    cases = {
+        "garbled_truncated.dat": [head, good[0], good[1], "2e-9 0.0 1.5 3.0"],
+        "garbled_text.dat": [head, good[0], "1e-9 0.0 1.5 abc 4.5 1e-4", good[2]],
+        "garbled_missing_column.dat": ["time v(vss) v(vl) v(vin) iin",
+                                       "0.0 0.0 1.5 4.5 1e-4", "1e-9 0.0 1.5 4.5 1e-4",
+                                       "2e-9 0.0 1.5 4.5 1e-4"],
+        "garbled_empty.dat": [],
+        "garbled_nan.dat": [head, good[0], "1e-9 0.0 nan 3.0 4.5 1e-4", good[2]],
+    }
+    for name, lines in cases.items():
+        with open(os.path.join(HERE, name), "w") as handle:
+            handle.write("".join(line + "\n" for line in lines))
+
+
+if __name__ == "__main__":
+    load1_sine()
+    load1_ramp()
+    # layer 2 settles last in one, layer 3 in the other
+    startup("startup_layer2_last.dat", [1.2e-6, 1.8e-6, 1.6e-6], peak_layer=2)
+    startup("startup_layer3_last.dat", [1.2e-6, 1.6e-6, 1.8e-6], peak_layer=0)
+    startup("startup_settled.dat", [0.5e-6, 0.6e-6, 0.7e-6], peak_layer=1)
+    startup("startup_never.dat", [0.5e-6, 3.5e-6, 0.7e-6], peak_layer=1)
+    alone()
+    reset()
+    controller()
+    dr3()
+    dr4("dr4_worst_a.dat", {"a": 0.012, "b": 0.001, "c": 0.004})
+    dr4("dr4_worst_c.dat", {"a": 0.004, "b": 0.001, "c": 0.012})
+    garbled()

@@ -1,0 +1,112 @@
+# ============================================================================
+# test_posts.py       known-answer tests of the block post scripts
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BENCHES = os.path.join(HERE, "..", "benches")
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, BENCHES)
+
+import trim  # noqa: E402
+
+
+def run_post(script, case, name, folder):
+    """Runs a post script on one case copied into a run folder."""
+    if case is not None:
+        shutil.copy(os.path.join(CASES, case), os.path.join(folder, name))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, script)],
+                            capture_output=True, text=True, env=environment)
+    figures = {}
+    for line in result.stdout.splitlines():
+        key, value = line.split(" = ")
+        figures[key] = float(value)
+    return result, figures
+
+
+# ----------------------------------------------------------------------------
+# dr3_shift_post
+# ----------------------------------------------------------------------------
+
+def test_dr3_counts_planted_mismatches(tmp_path):
+    result, figures = run_post("dr3_shift_post.py", "dr3_three_misses.dat", "dr3.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["dr3_mismatches"] == 3
+    assert figures["dr3_samples"] == 82
+
+
+@pytest.mark.parametrize("case", [None, "garbled_nan.dat", "garbled_empty.dat", "load1_sine.dat"])
+def test_dr3_fails_on_bad_input(tmp_path, case):
+    result, figures = run_post("dr3_shift_post.py", case, "dr3.dat", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+# ----------------------------------------------------------------------------
+# dr4_ramp_post: the worst ramp, in both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case,worst", [("dr4_worst_a.dat", "a"), ("dr4_worst_c.dat", "c")])
+def test_dr4_takes_the_worst_ramp(tmp_path, case, worst):
+    # the trip lies 12.97 mV past 1.40 V on the worst fast ramp, one 7 mV
+    # sample of travel less gives 5.97 mV
+    result, figures = run_post("dr4_ramp_post.py", case, "dr4.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["dr4_err_mv"] == pytest.approx(5.97, abs=0.05)
+    assert figures[f"dr4_{worst}_err_mv"] == figures["dr4_err_mv"]
+    assert figures["dr4_b_err_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["dr4_a_threshold_v"] == pytest.approx(1.40, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", [None, "garbled_truncated.dat", "dr3_three_misses.dat"])
+def test_dr4_fails_on_bad_input(tmp_path, case):
+    result, figures = run_post("dr4_ramp_post.py", case, "dr4.dat", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+# ----------------------------------------------------------------------------
+# trim: the code search and the threshold bisection, on a model comparator
+# ----------------------------------------------------------------------------
+
+class ModelBench:
+    """Rail k trips while its layer is below base[k] + 4 mV per code."""
+
+    def __init__(self, base):
+        self.base = base
+        self.count = 0
+
+    def decide(self, layers, codes, temp):
+        self.count += 1
+        return [layer < base + trim.LSB * code
+                for layer, base, code in zip(layers, self.base, codes)]
+
+
+@pytest.mark.parametrize("base", [[1.3702, 1.3551, 1.3855], [1.3855, 1.3551, 1.3702]])
+def test_trim_search_picks_the_centred_code(base):
+    bench = ModelBench(base)
+    codes = [7, 7, 7]
+    for rail in (1, 2, 3):
+        codes[rail - 1] = trim.search_code(bench, rail, codes)
+    for rail, code in enumerate(codes):
+        threshold = base[rail] + trim.LSB * code
+        assert abs(threshold - trim.TARGET) <= trim.LSB / 2 + 1e-9
+
+
+def test_trim_bisection_finds_each_threshold():
+    bench = ModelBench([1.3702, 1.3980, 1.4251])
+    found = trim.thresholds(bench, [7, 0, 1], 27.0)
+    for value, expected in zip(found, [1.3982, 1.3980, 1.4291]):
+        assert value == pytest.approx(expected, abs=trim.RESOLUTION)
+
+
+def test_trim_fails_when_a_rail_never_trips():
+    with pytest.raises(RuntimeError):
+        trim.thresholds(ModelBench([1.20, 1.40, 1.40]), [0, 7, 7], 27.0)

@@ -1,0 +1,187 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gl_cmp: StrongARM comparator with held output} 0 -1000 0 0 0.4 0.4 {}
+T {CLK low precharges OP, ON, X1 and X2 to VHI; CLK high evaluates. OP falls first when INP > INN.} 0 -950 0 0 0.25 0.25 {}
+T {DP = not OP and DN = not ON return to zero while CLK is low; Q is a NOR latch set by DP and reset by DN.} 0 -920 0 0 0.25 0.25 {}
+T {Q has no reset and holds its last decision; it is valid after the first CLK high.} 0 -890 0 0 0.25 0.25 {}
+T {INP reaches the pair through RREF and CREF, a copy of the trim tap impedance: kickback stays common mode.} 0 -860 0 0 0.25 0.25 {}
+T {Deep n-well estimate: p-well 15 x 10 um, deep n-well 20 x 15 um.} 0 -830 0 0 0.25 0.25 {}
+T {The p-well junction is a plain C, as in gl_hb: the kit's diode_pw2dn injects round-off current off ground.} 0 -800 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -400 -660 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -400 -620 0 0 {name=p2 lab=INN}
+C {devices/ipin.sym} -400 -580 0 0 {name=p3 lab=CLK}
+C {devices/opin.sym} -400 -540 0 0 {name=p4 lab=DP}
+C {devices/opin.sym} -400 -500 0 0 {name=p5 lab=DN}
+C {devices/opin.sym} -400 -460 0 0 {name=p6 lab=Q}
+C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=VHI}
+C {devices/iopin.sym} -400 -380 0 0 {name=p8 lab=VLO}
+C {devices/iopin.sym} -400 -340 0 0 {name=p9 lab=SUB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=6 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=X1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INPI}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VLO}
+T {W=6 L=1 nf=2: input pair, W.L 6 um2 for sigma(Vos) near 3 mV} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=6 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=X2}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=INN}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=TAIL}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VLO}
+T {W=6 L=1 nf=2: input pair, matched to M1} 340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=MT W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 170 270 0 0 {name=l9 lab=TAIL}
+C {devices/lab_pin.sym} 130 300 0 0 {name=l10 lab=CLK}
+C {devices/lab_pin.sym} 170 330 0 0 {name=l11 lab=VLO}
+C {devices/lab_pin.sym} 170 300 0 0 {name=l12 lab=VLO}
+T {W=2 L=0.15 nf=1: tail switch, on resistance well below the pair} 190 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M3 W=2 L=0.3 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l13 lab=OP}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l14 lab=ON}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l15 lab=X1}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l16 lab=VLO}
+T {W=2 L=0.3 nf=1: latch nfet, 0.6 um2 so its offset stays below the pair} 40 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M4 W=2 L=0.3 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l17 lab=ON}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l18 lab=OP}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l19 lab=X2}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l20 lab=VLO}
+T {W=2 L=0.3 nf=1: latch nfet, matched to M3} 340 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -570 0 0 {name=l21 lab=OP}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l22 lab=ON}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=l23 lab=VHI}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=l24 lab=VHI}
+T {W=1 L=0.15 nf=1: latch pfet} 40 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M6 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -570 0 0 {name=l25 lab=ON}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l26 lab=OP}
+C {devices/lab_pin.sym} 320 -630 0 0 {name=l27 lab=VHI}
+C {devices/lab_pin.sym} 320 -600 0 0 {name=l28 lab=VHI}
+T {W=1 L=0.15 nf=1: latch pfet, matched to M5} 340 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -900 0 0 {name=M7 W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -870 0 0 {name=l29 lab=OP}
+C {devices/lab_pin.sym} 580 -900 0 0 {name=l30 lab=CLK}
+C {devices/lab_pin.sym} 620 -930 0 0 {name=l31 lab=VHI}
+C {devices/lab_pin.sym} 620 -900 0 0 {name=l32 lab=VHI}
+T {W=0.42 L=0.15 nf=1: precharge, minimum: 5 ns to settle} 640 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -900 0 0 {name=M8 W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -870 0 0 {name=l33 lab=ON}
+C {devices/lab_pin.sym} 880 -900 0 0 {name=l34 lab=CLK}
+C {devices/lab_pin.sym} 920 -930 0 0 {name=l35 lab=VHI}
+C {devices/lab_pin.sym} 920 -900 0 0 {name=l36 lab=VHI}
+T {W=0.42 L=0.15 nf=1: precharge, minimum: 5 ns to settle} 940 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=M9 W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -870 0 0 {name=l37 lab=X1}
+C {devices/lab_pin.sym} 1180 -900 0 0 {name=l38 lab=CLK}
+C {devices/lab_pin.sym} 1220 -930 0 0 {name=l39 lab=VHI}
+C {devices/lab_pin.sym} 1220 -900 0 0 {name=l40 lab=VHI}
+T {W=0.42 L=0.15 nf=1: precharge, minimum: 5 ns to settle} 1240 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -900 0 0 {name=M10 W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -870 0 0 {name=l41 lab=X2}
+C {devices/lab_pin.sym} 1480 -900 0 0 {name=l42 lab=CLK}
+C {devices/lab_pin.sym} 1520 -930 0 0 {name=l43 lab=VHI}
+C {devices/lab_pin.sym} 1520 -900 0 0 {name=l44 lab=VHI}
+T {W=0.42 L=0.15 nf=1: precharge, minimum: 5 ns to settle} 1540 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M11 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l45 lab=DP}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l46 lab=OP}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l47 lab=VHI}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l48 lab=VHI}
+T {W=2 L=0.15 nf=1: DP driver, sharp edge into a shifter coupling capacitor} 640 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M12 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l49 lab=DP}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l50 lab=OP}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l51 lab=VLO}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l52 lab=VLO}
+T {W=1 L=0.15 nf=1: DP driver} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M13 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -270 0 0 {name=l53 lab=DN}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l54 lab=ON}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l55 lab=VHI}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l56 lab=VHI}
+T {W=2 L=0.15 nf=1: DN driver, matched to DP so OP and ON see equal load} 940 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M14 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l57 lab=DN}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l58 lab=ON}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l59 lab=VLO}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l60 lab=VLO}
+T {W=1 L=0.15 nf=1: DN driver} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M15 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l61 lab=QA}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l62 lab=DN}
+C {devices/lab_pin.sym} 1220 -630 0 0 {name=l63 lab=VHI}
+C {devices/lab_pin.sym} 1220 -600 0 0 {name=l64 lab=VHI}
+T {W=0.84 L=0.15 nf=1: NOR latch, series pfet} 1240 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M16 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l65 lab=Q}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l66 lab=QB}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l67 lab=QA}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l68 lab=VHI}
+T {W=0.84 L=0.15 nf=1: NOR latch, series pfet} 1240 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M17 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l69 lab=Q}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l70 lab=DN}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l71 lab=VLO}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l72 lab=VLO}
+T {W=0.42 L=0.15 nf=1: NOR latch, minimum} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M18 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l73 lab=Q}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l74 lab=QB}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l75 lab=VLO}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l76 lab=VLO}
+T {W=0.42 L=0.15 nf=1: NOR latch, minimum} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=M19 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -570 0 0 {name=l77 lab=QC}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l78 lab=DP}
+C {devices/lab_pin.sym} 1520 -630 0 0 {name=l79 lab=VHI}
+C {devices/lab_pin.sym} 1520 -600 0 0 {name=l80 lab=VHI}
+T {W=0.84 L=0.15 nf=1: NOR latch, series pfet} 1540 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M20 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -270 0 0 {name=l81 lab=QB}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l82 lab=Q}
+C {devices/lab_pin.sym} 1520 -330 0 0 {name=l83 lab=QC}
+C {devices/lab_pin.sym} 1520 -300 0 0 {name=l84 lab=VHI}
+T {W=0.84 L=0.15 nf=1: NOR latch, series pfet} 1540 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M21 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l85 lab=QB}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l86 lab=DP}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l87 lab=VLO}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l88 lab=VLO}
+T {W=0.42 L=0.15 nf=1: NOR latch, minimum} 1540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M22 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l89 lab=QB}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l90 lab=Q}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l91 lab=VLO}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l92 lab=VLO}
+T {W=0.42 L=0.15 nf=1: NOR latch, minimum} 1540 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CREF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l93 lab=INPI}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l94 lab=VLO}
+T {W=L=22.4 um, 1.00 pF: matches the trim divider on INN, so the kickback is common mode} 2440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RREF model=res_high_po_0p35 L=60 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=l95 lab=INP}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=l96 lab=INPI}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l97 lab=VLO}
+T {L=60 um, about 60 kOhm: the tap source resistance, so both inputs settle alike after a kick} 2740 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 0 0 0 {name=CWDP value=2f}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l98 lab=DP}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l99 lab=VLO}
+T {wire to the next cell, 2 fF estimate} 1840 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 0 0 0 {name=CWDN value=2f}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l100 lab=DN}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l101 lab=VLO}
+C {devices/capa.sym} 2200 0 0 0 {name=CWQ value=2f}
+C {devices/lab_pin.sym} 2200 -30 0 0 {name=l102 lab=Q}
+C {devices/lab_pin.sym} 2200 30 0 0 {name=l103 lab=VLO}
+C {devices/capa.sym} 0 600 0 0 {name=CPW value=51f}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l104 lab=VLO}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l105 lab=VHI}
+T {p-well to deep n-well junction at the layer voltage: 0.25 fF/um2, 0.27 fF/um on 150 um2, 50 um, estimate} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 300 600 0 0 {name=DSUB model=model__parasitic__diode_ps2dn area=300 perim=70 spiceprefix=X}
+C {devices/lab_pin.sym} 300 630 0 0 {name=l106 lab=SUB}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l107 lab=VHI}
+T {substrate to deep n-well, 300 um2, 70 um} 340 640 0 0 0.2 0.2 {}
