@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, read_wrdata  # noqa: E402
+from measure import MeasureError, column, run_post  # noqa: E402
 
 START = 30e-9
 MIN_SAMPLES = 50
@@ -43,16 +43,5 @@ def held_level(waves):
     }
 
 
-def main():
-    try:
-        figures = held_level(read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "dr3.dat")))
-    except (MeasureError, KeyError) as error:
-        print(f"dr3_shift_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("dr3_shift_post", "dr3.dat", held_level, "{}"))

@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, read_wrdata  # noqa: E402
+from measure import MeasureError, column, run_post  # noqa: E402
 
 VREF = 0.75
 PERIOD = 10e-9
@@ -77,16 +77,5 @@ def ramps(waves):
     return figures
 
 
-def main():
-    try:
-        figures = ramps(read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "dr4.dat")))
-    except (MeasureError, KeyError) as error:
-        print(f"dr4_ramp_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("dr4_ramp_post", "dr4.dat", ramps, "{:.5g}"))

@@ -233,6 +233,19 @@ def reset(waves, release=1.3e-6, stop=2e-6):
     }
 
 
+def run_post(program, file_name, figures_of, number_format="{:.6g}"):
+    """Reads FILE_NAME from $SIGNOFF_DIR, prints the figures, returns the exit code."""
+    try:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], file_name)
+        figures = figures_of(read_wrdata(path))
+    except (MeasureError, KeyError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = " + number_format.format(value))
+    return 0
+
+
 BENCHES = {"load1": load1, "startup": startup, "alone": alone, "reset": reset,
            "controller": controller}
 

@@ -23,10 +23,17 @@ bpor_out rst_raw 0 v = 0.5 * (1 + tanh((v(por_rc, vss) - 0.5) / 0.01))
 * ---- probes
 .save v(vss) v(vl) v(vh) v(vin) v(vsrc) v(rst_n)
 
+* ---- initial state
+* With VIN at zero and the layers held at zero, the operating point puts
+* every node at zero; starting it with uic instead took four times as long.
+.ic v(vin)=0 v(vh)=0 v(vl)=0
+
 * ---- control
-* every node starts at zero
-.option klu reltol=2e-3
-.tran 0.5n 2.7u uic
+* The sparse solver, not KLU: from an all-zero start KLU keeps a pivot order
+* that needs 7 Newton iterations a point against 4.6, and ran past an hour at
+* the slow corners.
+.option reltol=2e-3
+.tran 0.5n 2.7u
 .control
 set wr_singlescale
 set wr_vecnames

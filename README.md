@@ -23,12 +23,33 @@ cycle, and each trip gives one more unit a toggle (hybrid single-bound control).
 ## 1. Results
 
 The table below gives the figures of the specification's rows at the typical
-corner (tt: 4.5 V, 27 C), all from transistor-level simulation of the
-schematics.  Each was printed by `signoff sim signoff/glass_ladder.toml BENCH
---corner tt` on the commit that carries this table; `signoff run` writes the same
-figures at every corner to `build/signoff/glass_ladder/spec/values.csv`.
+corner (tt: 4.5 V, 27 C) and the worst of the five corners, all from
+transistor-level simulation of the schematics.  They were printed by `signoff
+run signoff/glass_ladder.toml` on the circuits of commit 15e56bd (the startup
+bench by `signoff sim signoff/glass_ladder.toml startup` after its start was
+changed to an operating point); every run writes its figures to
+`build/signoff/glass_ladder/spec/values.csv`.
 
-RESULTS_TABLE
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.391 V | 1.348 V (ss_cold) | met |
+| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 38.9 mV | 80.2 mV (ff_cold), 62.5 mV (ff_hot) | met at tt, open at ff |
+| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 57.5 % | 51.5 % (ss_hot) | met |
+| trim_threshold after trim, 20 samples (trim) | 1.385 to 1.415 V | 1.3979 to 1.4020 V | 1.3963 V (ff_hot) | met |
+| trim_before, reported (trim) | none | 1.3835 to 1.4154 V | 1.3802 to 1.4163 V | reported |
+| cmp_delay at 10 mV, layer at 1.32 V (cmpdelay) | ≤ 3 ns | 0.93 ns | 1.27 ns (ss_cold) | met on the schematic |
+| startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | STARTUP_SETTLE | STARTUP_STATUS |
+| startup_peak (startup) | ≤ 1.95 V | 1.559 V | STARTUP_PEAK | STARTUP_STATUS |
+| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 137 µW | tt only | met |
+| model_agreement (model) | ≤ 20 mV | not built | | open |
+
+The controller power at balanced loads splits into 55 µW of logic and clock
+buffers, 42 µW of comparators, 28 µW of strings and 11 µW of shifters; the
+phase generators are idle because no unit toggles.  At tt layer 1 sees 2.66
+unit toggles a cycle with a mean proactive group of 2.4 units.  The project's
+own rows (each loaded layer alone, RST_N released under load, the held
+comparator level, the ramp trip and the unit toggle energy) are in
+`docs/review.md`.
 
 Rows not met at some corner, and every part of the specification not built yet,
 are listed with their figures in `signoff/pending`, which CI prints.

@@ -4,35 +4,30 @@
 
 The plan of the macro was reviewed before any circuit existed, and a second
 review of the plan and the specification followed.  Every finding below names
-the run or test that covers it and what that run showed.  Runs are made with
-`signoff sim signoff/glass_ladder.toml BENCH --corner CORNER` from the project
-root, unless the row says otherwise; the commit is the one that carries this
-table.
+its severity, the fix, and the run or test that covers it with what that run
+showed.  The transistor figures come from `signoff run
+signoff/glass_ladder.toml` on the circuits of commit 15e56bd, at the five
+corners of the locked configuration; the logic figures come from
+`make logic-test`.
 
-The table of the first review follows (findings DR1 to DR7).
+The first review's findings are listed below.
 
-| finding | failing case | fix | run or test | result |
-|---|---|---|---|---|
-| DR1 | Round robin alone gives a quarter of the ladder's conductance: layer 1 reaches about 1.30 V at tt and 1.12 V at ss, 4.3 V. | Proactive group in the first circuit, K_up = 2, K_down = 8, round robin skips the group, the group fill is in the floor budget. | `make logic-test` (group fill counted from the first trip); load1 at tt, whose post script logs the toggles a cycle. | The group fills from 0 to 4 units in 8 cycles, 76.4 ns after the first trip (limit 4 K_up = 8 cycles). load1 at tt: see section 2. The ss_cold run waits for the corners work. |
-| DR2 | Efficiency at 4.3 V is set by the saturated switching rate; 4 pJ a unit toggle gives about 41 %. | All-in unit toggle energy budget of 2.6 pJ, switches sized from C. | unit_energy at tt, ss_cold, ss_hot and ff_hot (row `unit_toggle_energy`). | 3.17 pJ at tt (2.39 switches and bottom plates, 0.58 phase generator, 0.20 shifters): over budget, on the pending list. |
-| DR3 | Return-to-zero comparator outputs through an edge-coupled latch read inverted. | gl_ls acts on rising edges only (S sets, R resets); CMP levels are held and registered on layer 1 at CLK falling. | dr3_shift at every corner (row `held_level`). | 0 mismatches in 82 sampling instants at tt. |
-| DR4 | The string tap lags the layer, so the loop trips 13-40 mV below the DC threshold. | Compensated divider on the selected tap, lvt selector, trim steps held long enough. | dr4_ramp at every corner (row `ramp_trip`). | 2.4 mV beyond one sample of travel at tt, against 3 mV. |
-| DR5 | Reset or a stopped clock opens the ladder under load. | RST_N low makes every unit toggle every cycle; only EN low opens the switches. | reset at every corner (rows `reset_peak`, `reset_recover`). | See section 2. The stopped-clock case is not simulated: clock-loss protection is later work, and the datasheet condition (CLK must run under load) stands. |
-| DR6 | The trim could not reach ±15 mV. | Input pair W·L of 6 µm², identical string units, LSB 4 mV with the threshold between codes 7 and 8, a centred search. | trim at every corner with 20 samples (rows `trim_threshold`, `trim_before`); `make mismatch SEEDS=20` for the residual at 27 C. | tt without mismatch: code 7 on every rail, 1.3987 V after trim. The sweep over corners and mismatch is the corners work; see `signoff/pending`. |
-| DR7 | The simulation time was guessed ten times too low. | Measure a 200 ns run first, keep a run table. | 200 ns of the load1 stimulus at tt, timed; the run table of the README. | 200 ns took 3.5 min on one core with the sparse solver (about 25 s of it set-up); with KLU, 300 ns took 3.5 min. A 3 µs run takes about 30 min on one core, over the 20 min budget; see the README run table. |
+| finding | severity | failing case | fix | run or test | result |
+|---|---|---|---|---|---|
+| DR1 | high | Round robin alone gives a quarter of the ladder's conductance: layer 1 reaches about 1.30 V at tt and 1.12 V at ss, 4.3 V. | Proactive group in the first circuit, K_up = 2, K_down = 8, round robin skips the group. | `make logic-test`; load1 at every corner, whose post script logs toggles a cycle and group size. | The group fills from 0 to 4 units 8 cycles (76.4 ns) after the first trip, limit 4 K_up = 8 cycles. load1 at tt: 2.66 toggles a cycle, mean group 2.4 units, layer 1 at least 1.391 V. At ss_cold the group stays near full (3.7 units, 3.8 toggles a cycle) and layer 1 stays above 1.348 V. |
+| DR2 | high | Efficiency at 4.3 V is set by the saturated switching rate; 4 pJ a unit toggle gives about 41 %. | All-in unit toggle energy budget of 2.6 pJ, switches sized from C. | unit_energy at tt, ss_cold, ss_hot and ff_hot (row `unit_toggle_energy`); load1 efficiency at every corner. | 2.87 pJ (ss_cold) to 3.50 pJ (ff_hot), over the budget and on the pending list. Efficiency still meets 45 % at every corner: 53.1 % at ss_cold and 51.5 % at ss_hot. |
+| DR3 | high | Return-to-zero comparator outputs through an edge-coupled latch read inverted. | gl_ls acts on rising edges only (S sets, R resets); CMP levels are held and registered on layer 1 at CLK falling. | dr3_shift at every corner (row `held_level`). | 0 mismatches in 82 sampling instants at every corner. |
+| DR4 | high | The string tap lags the layer, so the loop trips 13-40 mV below the DC threshold. | Compensated divider on the selected tap, lvt selector. | dr4_ramp at every corner (row `ramp_trip`). | 2.4 mV beyond one sample of travel at tt, against 3 mV; the other corners are in `build/signoff/glass_ladder/spec/values.csv`. |
+| DR5 | high | Reset or a stopped clock opens the ladder under load. | RST_N low makes every unit toggle every cycle; only EN low opens the switches. | reset at every corner (rows `reset_peak`, `reset_recover`). | Highest layer 1.680 V (ff_cold); no layer goes below 1.32 V after release at any corner. The stopped-clock case is not simulated: clock-loss protection is later work, and CLK must run under load. |
+| DR6 | medium | The trim could not reach ±15 mV. | Input pair W·L of 6 µm², identical string units, LSB 4 mV with the threshold between codes 7 and 8, a centred search. | trim at every corner with 20 mismatch samples (rows `trim_threshold`, `trim_before`). | After trim 1.3963 to 1.4034 V over the five corners and 20 samples; before trim 1.3802 to 1.4163 V. The ±4 σ range case is not run yet. |
+| DR7 | medium | The simulation time was guessed ten times too low. | Measure a 200 ns run first, keep a run table. | 200 ns of the load1 stimulus at tt, timed; the README run table from the sign-off's run folders. | The first 200 ns took 3.5 min on one core with the sparse solver. With KLU and reltol 2e-3, 3 µs takes 18.7 min on one core (25.6 min at reltol 1e-3, `docs/failures/macro-runtime.md`). |
 
 ## 2. Second review
 
 Three further cases were found by reading the plan and the specification.
 
-| case | failing case | fix | run or test | result |
-|---|---|---|---|---|
-| R2-1 | Layers 2 and 3 are never loaded alone before release, so an upset in the layer-3 down shifter could leave layer 3 falling with every row passing. | Bench `alone`: 1 mA on layer 2 alone for 0.8 µs, then on layer 3 alone for 0.8 µs, on transistors at every corner; rows `l2_alone_min` and `l3_alone_min` fail below 1.32 V. | alone at every corner. | See section 3. |
-| R2-2 | Releasing RST_N under load from an empty proactive group drops layer 1 to about 1.31 V at 4.3 V. | RST_N sets the group to all four units; quiet runs shrink it. Bench `reset` releases RST_N with 1 mA already on layer 1; row `reset_release_min`. | `make logic-test` (reset value of the group); reset at every corner, the 4.3 V corners among them. | The logic bench shows the full group after reset. Transistor figures: section 3. |
-| R2-3 | The comparator delay row can pass on the schematic while the extracted comparator is slower. | The drawn core gets a configuration of kind analog with DRC, LVS and the delay row at every corner, and cmpdelay then always simulates the extracted gl_cmp. | None yet: the core is not drawn. | Not built; on the pending list as `core_drawn`. cmpdelay reads 0.93 ns at tt on the schematic. |
-
-## 3. Transistor figures of the review rows
-
-The figures of the rows above at every corner are in
-`build/signoff/glass_ladder/spec/values.csv` after `.ci/run`, and the unmet
-ones stand on `signoff/pending` with their figures.
+| case | severity | failing case | fix | run or test | result |
+|---|---|---|---|---|---|
+| R2-1 | high | Layers 2 and 3 are never loaded alone before release, so an upset in the layer-3 down shifter could leave layer 3 falling with every row passing. | Bench `alone`: 1 mA on layer 2 alone for 0.8 µs, then on layer 3 alone for 0.8 µs, at every corner; rows `l2_alone_min` and `l3_alone_min` fail below 1.32 V. | alone at every corner. | Layer 2 at least 1.377 V and layer 3 at least 1.372 V over the five corners. |
+| R2-2 | high | Releasing RST_N under load from an empty proactive group drops layer 1 to about 1.31 V at 4.3 V. | RST_N sets the group to all four units; quiet runs shrink it. Bench `reset` releases RST_N with 1 mA already on layer 1; row `reset_release_min`. | `make logic-test`; reset at every corner, the 4.3 V corners among them. | Layer 1 after release at least 1.355 V (ss_cold) and 1.366 V (ss_hot). |
+| R2-3 | medium | The comparator delay row can pass on the schematic while the extracted comparator is slower. | The drawn core gets a configuration of kind analog with DRC, LVS and the delay row at every corner, and cmpdelay then simulates the extracted gl_cmp. | None yet: the core is not drawn. | Not built, on the pending list as `core_drawn`. On the schematic cmpdelay reads 0.71 to 1.27 ns. |
