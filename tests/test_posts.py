@@ -53,16 +53,39 @@ def test_dr3_fails_on_bad_input(tmp_path, case):
 # dr4_ramp_post: the worst ramp, in both orders
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case,worst", [("dr4_worst_a.dat", "a"), ("dr4_worst_c.dat", "c")])
-def test_dr4_takes_the_worst_ramp(tmp_path, case, worst):
-    # the trip lies 12.97 mV past 1.40 V on the worst fast ramp, one 7 mV
-    # sample of travel less gives 5.97 mV
+@pytest.mark.parametrize("case,worst,error", [("dr4_worst_a.dat", "a", 10.06), ("dr4_worst_c.dat", "c", 9.16)])
+def test_dr4_takes_the_worst_ramp(tmp_path, case, worst, error):
+    # Samples of the fast ramps lie 7 mV apart.  With a 12 mV delay the first
+    # sample past it is 17 mV past 1.40 V (a, falling from 1.46 V) or 16 mV
+    # (c, rising from 1.36 V); one sample of travel less gives 10 and 9 mV,
+    # plus the 0.05 mV by which the slow ramp's threshold lies below 1.40 V
+    # and the 0.035 mV of travel in the 50 ps before an edge.
     result, figures = run_post("dr4_ramp_post.py", case, "dr4.dat", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["dr4_err_mv"] == pytest.approx(5.97, abs=0.05)
+    assert figures["dr4_err_mv"] == pytest.approx(error, abs=0.05)
     assert figures[f"dr4_{worst}_err_mv"] == figures["dr4_err_mv"]
-    assert figures["dr4_b_err_mv"] == pytest.approx(1.0, abs=0.05)
-    assert figures["dr4_a_threshold_v"] == pytest.approx(1.40, abs=1e-4)
+    assert figures["dr4_b_err_mv"] == pytest.approx(0.95, abs=0.05)
+    assert figures["dr4_dc_threshold_v"] == pytest.approx(1.40, abs=3e-4)
+    assert figures["dr4_ratio_threshold_v"] == pytest.approx(1.40, abs=1e-6)
+
+
+def test_dr4_judges_against_the_measured_threshold(tmp_path):
+    # Every decision trips at 1.403 V: a static offset of 3 mV, found by the
+    # slow ramp, moves no ramp beyond its sample of travel.
+    result, figures = run_post("dr4_ramp_post.py", "dr4_offset.dat", "dr4.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["dr4_dc_threshold_v"] == pytest.approx(1.403, abs=3e-4)
+    assert figures["dr4_offset_mv"] == pytest.approx(3.0, abs=0.3)
+    assert figures["dr4_err_mv"] < 0.2
+
+
+def test_dr4_counts_an_early_trip_in_full(tmp_path):
+    # a trips 6 mV early: its first sample past 1.406 V lies at 1.404 V, 4 mV
+    # above the threshold, and an early trip counts without a sample's margin
+    result, figures = run_post("dr4_ramp_post.py", "dr4_early_a.dat", "dr4.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["dr4_a_err_mv"] == pytest.approx(3.94, abs=0.05)
+    assert figures["dr4_err_mv"] == figures["dr4_a_err_mv"]
 
 
 @pytest.mark.parametrize("case", [None, "garbled_truncated.dat", "dr3_three_misses.dat"])

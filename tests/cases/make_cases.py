@@ -143,37 +143,40 @@ def dr3():
 
 
 # ----------------------------------------------------------------------------
-# dr4: three ramps through 1.40 V; decision k trips DELAY[k] past the threshold
+# dr4: three ramps and a slow one (d) through 1.40 V after a 1.2 us hold;
+# decision k trips DELAY[k] past the threshold (a negative delay trips early)
 # ----------------------------------------------------------------------------
 DR4_RATIO = 0.75 / 1.40
-DR4_SLOPES = {"a": -0.7e6, "b": -0.1e6, "c": 0.7e6}
+DR4_HOLD = 1.2e-6
+DR4_RAMPS = {"a": (1.46, -0.7e6, 1.36), "b": (1.42, -0.1e6, 1.38),
+             "c": (1.36, 0.7e6, 1.46), "d": (1.41, -0.03e6, 1.386)}
 
 
 def dr4_layer(name, t):
-    start = 1.45 if DR4_SLOPES[name] < 0 else 1.35
-    if name == "b":
-        start = 1.41
-    return start + DR4_SLOPES[name] * max(t - 100e-9, 0.0)
+    start, slope, stop = DR4_RAMPS[name]
+    value = start + slope * max(t - DR4_HOLD, 0.0)
+    return max(value, stop) if slope < 0 else min(value, stop)
 
 
 def dr4(file_name, delay):
     header = ["time", "v(clk)"]
-    for name in "abc":
+    for name in "abcd":
         header += [f"v(vh{name})", f"v(tap{name})", f"v(q{name})", f"v(xc{name}.inpi)"]
-    tripped = {name: False for name in "abc"}
+    tripped = {name: False for name in "abcd"}
     rows = []
-    for t in times(520e-9, 4160):
+    for t in times(2.02e-6, 3232):
         phase = t % 10e-9
         clock = 1.5 if phase < 5e-9 else 0.0
         row = [t, clock]
-        for name in "abc":
+        for name in "abcd":
+            slope = DR4_RAMPS[name][1]
             layer = dr4_layer(name, t)
             edge = t - phase
             sampled = dr4_layer(name, edge)
-            beyond = (1.40 - sampled) if DR4_SLOPES[name] < 0 else (sampled - 1.40)
-            if edge >= 100e-9 and beyond > delay[name] and phase > 2e-9:
+            beyond = (1.40 - sampled) if slope < 0 else (sampled - 1.40)
+            if edge >= DR4_HOLD and beyond > delay[name] and phase > 2e-9:
                 tripped[name] = True
-            below = tripped[name] if DR4_SLOPES[name] < 0 else not tripped[name]
+            below = tripped[name] if slope < 0 else not tripped[name]
             row += [layer, DR4_RATIO * layer, layer * below, 0.75]
         rows.append(row)
     write(file_name, header, rows)
@@ -211,6 +214,11 @@ if __name__ == "__main__":
     reset()
     controller()
     dr3()
-    dr4("dr4_worst_a.dat", {"a": 0.012, "b": 0.001, "c": 0.004})
-    dr4("dr4_worst_c.dat", {"a": 0.004, "b": 0.001, "c": 0.012})
+    dr4("dr4_worst_a.dat", {"a": 0.012, "b": 0.001, "c": 0.004, "d": 0.0})
+    dr4("dr4_worst_c.dat", {"a": 0.004, "b": 0.001, "c": 0.012, "d": 0.0})
+    # a static offset: every decision trips at 1.403 V, 3 mV early on the
+    # falling ramps and 3 mV late on the rising one
+    dr4("dr4_offset.dat", {"a": -0.003, "b": -0.003, "c": 0.003, "d": -0.003})
+    # the fast falling ramp trips 6 mV early against the slow one
+    dr4("dr4_early_a.dat", {"a": -0.006, "b": 0.0, "c": 0.0, "d": 0.0})
     garbled()

@@ -127,7 +127,7 @@ waveforms that a deck writes and print each figure as `name = number`.
 | trim | string, comparator and down shifter of every rail with the layers forced; binary search on the code at 27 C and 4.5 V | thresholds before and after trim |
 | unit_energy | one unit with its shifters and phase generator, layers held | energy of a unit toggle, dead time, switch overlap |
 | dr3_shift | rail 2's string, comparator and down shifter at the stacked rails | held level against the comparator |
-| dr4_ramp | string and comparator with the layer ramped through the threshold | trip against the DC threshold |
+| dr4_ramp | string, comparator and down shifter, the layer held 1.2 µs, then ramped through the threshold at -0.7, -0.1 and +0.7 V/µs; a fourth ramp at -0.03 V/µs gives the circuit's DC threshold | each trip against the DC threshold, beyond one sample of travel |
 
 The bench reference is 0.75 V above each layer's lower rail, fed through
 1 kΩ; the macro benches set every rail's trim code to 8 (threshold 1.402 V at

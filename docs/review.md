@@ -3,7 +3,7 @@
 ## 1. Findings and their runs
 
 The plan of the macro was reviewed before any circuit existed, and a second
-review of the plan and the specification followed.  Every finding below names
+review of the plan and the specification followed (section 2).  Every finding below names
 its severity, the fix, and the run or test that covers it with what that run
 showed.  The transistor figures come from `signoff run
 signoff/glass_ladder.toml` on the circuits of commit 15e56bd, at the five
@@ -24,10 +24,6 @@ The first review's findings are listed below.
 
 ## 2. Second review
 
-Three further cases were found by reading the plan and the specification.
-
-| case | severity | failing case | fix | run or test | result |
-|---|---|---|---|---|---|
-| R2-1 | high | Layers 2 and 3 are never loaded alone before release, so an upset in the layer-3 down shifter could leave layer 3 falling with every row passing. | Bench `alone`: 1 mA on layer 2 alone for 0.8 µs, then on layer 3 alone for 0.8 µs, at every corner; rows `l2_alone_min` and `l3_alone_min` fail below 1.32 V. | alone at every corner. | Layer 2 at least 1.377 V and layer 3 at least 1.372 V over the five corners. |
-| R2-2 | high | Releasing RST_N under load from an empty proactive group drops layer 1 to about 1.31 V at 4.3 V. | RST_N sets the group to all four units; quiet runs shrink it. Bench `reset` releases RST_N with 1 mA already on layer 1; row `reset_release_min`. | `make logic-test`; reset at every corner, the 4.3 V corners among them. | Layer 1 after release at least 1.355 V (ss_cold) and 1.366 V (ss_hot). |
-| R2-3 | medium | The comparator delay row can pass on the schematic while the extracted comparator is slower. | The drawn core gets a configuration of kind analog with DRC, LVS and the delay row at every corner, and cmpdelay then simulates the extracted gl_cmp. | None yet: the core is not drawn. | Not built, on the pending list as `core_drawn`. On the schematic cmpdelay reads 0.71 to 1.27 ns. |
+Three further cases, R2-1 to R2-3, came from a second reading of the plan and
+the specification.  They are entered, with their fixes and runs, in
+`doc/design_review.rst`.
