@@ -6,7 +6,7 @@
 
 module gl_ctrl_tb;
 
-    localparam int K_UP   = 2;
+    localparam int K_UP   = 4;
     localparam int K_DOWN = 8;
 
     logic CLK   = 1'b0;

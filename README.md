@@ -108,7 +108,7 @@ SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells by `synth/`.
 | gl_cmp | StrongARM comparator, nfet_01v8_lvt pair of 6 µm² |
 | gl_trim | string of identical res_high_po units, 16 taps of 4 mV at the layer, compensated divider |
 | gl_phase | non-overlapping phase generator, dead time 0.6 to 1 ns |
-| gl_ctrl | comparator registers, unit states, proactive group (K_up = 2, K_down = 8), round robin; 17 flip-flops |
+| gl_ctrl | comparator registers, unit states, proactive group (K_up = 4, K_down = 8), round robin; 18 flip-flops |
 | glass_ladder | the macro: 4 units, 4 phase generators, 28 shifters, 3 comparators and strings, controller |
 
 ## 6. Benches
