@@ -17,4 +17,6 @@ Fix: K_UP = 4, the plan's upper bound; the group now fills in 16 cycles of
 continuous trips (DR1's limit is 4 K_UP).  `signoff sim
 signoff/glass_ladder.toml load1 --corner ff_hot,ss_cold` with K_UP = 4 gave
 21.7 mV at ff_hot (layer 1 at least 1.380 V) and 19.9 mV at ss_cold (at least
-1.353 V, against 1.348 V before).
+1.353 V, against 1.348 V before); `--corner tt,ff_cold` gave 27.3 mV at tt
+(38.9 mV before) and 34.1 mV at ff_cold.  The stretch row of 30 mV is still
+missed at ff_cold.
