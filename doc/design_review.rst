@@ -25,8 +25,8 @@ there.
      - Bench ``alone``: 1 mA on layer 2 alone for 0.8 us, then on layer 3
        alone for 0.8 us, at every corner.  Rows ``l2_alone_min`` and
        ``l3_alone_min`` of ``signoff/glass_ladder.toml`` fail below 1.32 V.
-     - Fixed.  Layer 2 stays at or above 1.377 V and layer 3 at or above
-       1.372 V over the five corners.
+     - Fixed.  Layer 2 stays at or above 1.383 V (tt) and layer 3 at or
+       above 1.372 V (ss_hot) over the five corners.
    * - R2-2
      - high
      - The plan gave the proactive group no reset value.  Cleared by reset,
@@ -37,7 +37,7 @@ there.
        already on layer 1; row ``reset_release_min``.  The reference model
        in ``tb/gl_ctrl_tb.sv`` starts the group at four units after reset,
        and the bench compares the logic with it every cycle.
-     - Fixed.  Layer 1 after release stays at or above 1.355 V (ss_cold,
+     - Fixed.  Layer 1 after release stays at or above 1.354 V (ss_cold,
        4.3 V) and 1.366 V (ss_hot, 4.3 V).
    * - R2-3
      - medium

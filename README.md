@@ -24,32 +24,31 @@ cycle, and each trip gives one more unit a toggle (hybrid single-bound control).
 
 The table below gives the figures of the specification's rows at the typical
 corner (tt: 4.5 V, 27 C) and the worst of the five corners, all from
-transistor-level simulation of the schematics.  They were printed by `signoff
-run signoff/glass_ladder.toml` on the circuits of commit 15e56bd (the startup
-bench by `signoff sim signoff/glass_ladder.toml startup` after its start was
-changed to an operating point); every run writes its figures to
-`build/signoff/glass_ladder/spec/values.csv`.
+transistor-level simulation of the schematics.  They were printed by `.ci/run`
+(`signoff run signoff/glass_ladder.toml`) on a clean clone of commit a136c63;
+every run writes its figures to `build/signoff/glass_ladder/spec/values.csv`.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.391 V | 1.348 V (ss_cold) | met |
-| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 38.9 mV | 80.2 mV (ff_cold), 62.5 mV (ff_hot) | met at tt, open at ff |
-| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 57.5 % | 51.5 % (ss_hot) | met |
+| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.391 V | 1.353 V (ss_cold) | met |
+| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 27.3 mV | 34.1 mV (ff_cold) | met |
+| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 58.2 % | 51.5 % (ss_hot) | met |
 | trim_threshold after trim, 20 samples (trim) | 1.385 to 1.415 V | 1.3979 to 1.4020 V | 1.3963 V (ff_hot) | met |
-| trim_before, reported (trim) | none | 1.3835 to 1.4154 V | 1.3802 to 1.4163 V | reported |
+| trim_before, reported (trim) | none | 1.3835 to 1.4154 V | 1.3802 to 1.4163 V (ff_hot) | reported |
 | cmp_delay at 10 mV, layer at 1.32 V (cmpdelay) | ≤ 3 ns | 0.93 ns | 1.27 ns (ss_cold) | met on the schematic |
-| startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | STARTUP_SETTLE | STARTUP_STATUS |
-| startup_peak (startup) | ≤ 1.95 V | 1.559 V | STARTUP_PEAK | STARTUP_STATUS |
-| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 137 µW | tt only | met |
+| startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | 0 µs at every corner | met |
+| startup_peak (startup) | ≤ 1.95 V | 1.562 V | 1.640 V (ff_hot) | met |
+| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 139 µW | tt only | met |
 | model_agreement (model) | ≤ 20 mV | not built | | open |
 
-The controller power at balanced loads splits into 55 µW of logic and clock
-buffers, 42 µW of comparators, 28 µW of strings and 11 µW of shifters; the
-phase generators are idle because no unit toggles.  At tt layer 1 sees 2.66
-unit toggles a cycle with a mean proactive group of 2.4 units.  The project's
-own rows (each loaded layer alone, RST_N released under load, the held
-comparator level, the ramp trip and the unit toggle energy) are in
-`docs/review.md`.
+The stretch row of 30 mV ripple is missed at ff_cold (34.1 mV) and met at the
+other corners.  The controller power at balanced loads splits into 57 µW of
+logic and clock buffers, 42 µW of comparators, 28 µW of strings and 11 µW of
+shifters; the phase generators are idle because no unit toggles.  At tt
+layer 1 sees 2.51 unit toggles a cycle with a mean proactive group of 2.2
+units.  The project's own rows (each loaded layer alone, RST_N released under
+load, the held comparator level, the ramp trip and the unit toggle energy)
+are in `docs/review.md` and `doc/design_review.rst`.
 
 Rows not met at some corner, and every part of the specification not built yet,
 are listed with their figures in `signoff/pending`, which CI prints.
@@ -136,7 +135,66 @@ edges and RST_N and EN through 1 kΩ, at the level of layer 1.
 
 ## 7. Run times
 
-RUN_TABLE
+The table below is the run table that `.ci/run` printed on a clean clone of
+commit a136c63 (`python3 tools/run_table.py build/signoff/glass_ladder`):
+each run's wall time on one core, from the first and last file times of its
+folder, with 8 cores shared by the runs.  `signoff run` took 54 min in all.
+The trim bench runs one ngspice session a mismatch sample.
+
+```
+bench        corner   runs longest min  core min
+alone        ff_cold     1        12.3      12.3
+alone        ff_hot      1        11.2      11.2
+alone        ss_cold     1        12.6      12.6
+alone        ss_hot      1         9.0       9.0
+alone        tt          1         8.5       8.5
+balanced     tt          1         5.6       5.6
+cmpdelay     ff_cold     1         0.1       0.1
+cmpdelay     ff_hot      1         0.1       0.1
+cmpdelay     ss_cold     1         0.1       0.1
+cmpdelay     ss_hot      1         0.1       0.1
+cmpdelay     tt          1         0.1       0.1
+dr3_shift    ff_cold     1         0.5       0.5
+dr3_shift    ff_hot      1         0.5       0.5
+dr3_shift    ss_cold     1         0.5       0.5
+dr3_shift    ss_hot      1         0.5       0.5
+dr3_shift    tt          1         0.6       0.6
+dr4_ramp     ff_cold     1         6.5       6.5
+dr4_ramp     ff_hot      1         5.9       5.9
+dr4_ramp     ss_cold     1         6.2       6.2
+dr4_ramp     ss_hot      1         6.1       6.1
+dr4_ramp     tt          1         6.7       6.7
+load1        ff_cold     1        18.8      18.8
+load1        ff_hot      1        14.7      14.7
+load1        ss_cold     1        11.2      11.2
+load1        ss_hot      1        10.4      10.4
+load1        tt          1        13.5      13.5
+reset        ff_cold     1        20.9      20.9
+reset        ff_hot      1        15.9      15.9
+reset        ss_cold     1        14.1      14.1
+reset        ss_hot      1        12.4      12.4
+reset        tt          1        15.3      15.3
+startup      ff_cold     1        19.8      19.8
+startup      ff_hot      1        18.8      18.8
+startup      ss_cold     1        21.4      21.4
+startup      ss_hot      1        26.2      26.2
+startup      tt          1        20.1      20.1
+trim         ff_cold    20         0.5       9.9
+trim         ff_hot     20         0.5       9.4
+trim         ss_cold    20         0.5      10.1
+trim         ss_hot     20         0.5       9.5
+trim         tt         20         0.5       9.9
+unit_energy  ff_hot      1         1.4       1.4
+unit_energy  ss_cold     1         1.2       1.2
+unit_energy  ss_hot      1         1.5       1.5
+unit_energy  tt          1         1.1       1.1
+all                    140                 401.0
+```
+
+The plan's budgets are 20 min for 3 µs of the whole macro on one core and
+45 min for `signoff run` on 8 cores: load1 (3 µs) takes 10 to 19 min, but
+startup (2.7 µs from zero) takes 19 to 26 min and the whole run 54 min, both
+over; they stand on `signoff/pending` as `runtime`.
 
 ## 8. Known limits of this cut
 

@@ -15,7 +15,8 @@ running macro the clock never stops, so both shifts are steady.
 
 Fix: the layers are held for 1.2 us before the ramps, after which the two
 shifts agree within 0.1 mV, and a fourth layer falls at -0.03 V/us; its trip
-is the circuit's DC threshold, against which the three ramps are now judged.
+is the circuit's DC threshold, against which the three ramps are now judged
+(commit d72fab7).
 The threshold from the tap ratio and the static offset (0.15 to 0.74 mV over
 the five corners) are still printed.  After the fix, `signoff sim
 signoff/glass_ladder.toml dr4_ramp --corner
