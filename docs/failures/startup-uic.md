@@ -16,4 +16,5 @@ a time point (1.4 us at tt: 49,079 iterations for 6,906 points, 595 s), where
 the sparse solver needs 4.6 (30,748 for 6,666 points, 727 s, most of it in
 factoring).  With KLU the slow and ff_cold corners ran past the 60 min
 time-out.  The startup deck uses the sparse solver; the decks that start from
-charged layers keep KLU.
+charged layers keep KLU.  In `.ci/run` on a clean clone of commit a136c63 the startup bench
+took 19.8 to 26.2 min a corner, with 8 cores shared (README run table).
