@@ -31,8 +31,15 @@ def integrate(time, values, start, stop):
 
 
 def power(data, pairs):
-    """Power drawn from the sources named in pairs of (voltage, current)."""
-    return sum(-data[v] * data[i] for v, i in pairs)
+    """Power drawn from the sources named in pairs of (voltage, current).
+
+    A voltage may be a difference of two columns, written "v(a)-v(b)"."""
+    total = 0.0
+    for voltage, current in pairs:
+        upper, _, lower = voltage.partition("-")
+        level = data[upper] - (data[lower] if lower else 0.0)
+        total = total - level * data[current]
+    return total
 
 
 def crossings(time, values, level, rising):
@@ -82,9 +89,13 @@ def main():
     run = read_wrdata(os.path.join(folder, "unit_energy_run.dat"))
     idle = read_wrdata(os.path.join(folder, "unit_energy_idle.dat"))
 
-    switch = [("v(vin)", "i(vvin)"), ("v(vh)", "i(vvh)"), ("v(vl)", "i(vvl)")]
+    # control currents come through ammeters from the rails and return to the
+    # layer's lower rail, so each is charged at its layer's voltage and taken
+    # out of the rails' total, which leaves the switches
+    rails = [("v(vin)", "i(vvin)"), ("v(vh)", "i(vvh)"), ("v(vl)", "i(vvl)")]
     phase = [("v(vl)", "i(vph)")]
-    shift = [("v(vl)", "i(vls1)"), ("v(vh)", "i(vls2)"), ("v(vin)", "i(vls3)")]
+    shift = [("v(vl)", "i(vls1)"), ("v(vh)-v(vl)", "i(vls2)"), ("v(vin)-v(vh)", "i(vls3)")]
+    logic = [("v(vl)", "i(vlog)")]
     start, stop = WINDOW
     middle = 0.5 * (start + stop)
 
@@ -92,19 +103,21 @@ def main():
     def idle_energy(pairs, lo=start, hi=stop):
         return integrate(idle["time"], power(idle, pairs), lo, hi)
 
-    static = idle_energy(switch + phase + shift) / (stop - start)
-    if abs(static) > IDLE_LIMIT:
-        raise ValueError("idle power %.1f uW: the rail currents do not add up (round-off of a "
-                         "pOhm series resistance, as in the kit's diode_pw2dn)" % (static * 1e6))
+    static = idle_energy(rails) / (stop - start)
+    switch_static = (idle_energy(rails) - idle_energy(phase) - idle_energy(shift)
+                     - idle_energy(logic)) / (stop - start)
+    if abs(switch_static) > IDLE_LIMIT:
+        raise ValueError("idle power of the switches %.1f uW: the rail currents do not add up (round-off "
+                         "of a pOhm series resistance, as in the kit's diode_pw2dn)" % (switch_static * 1e6))
 
     def energy(pairs, lo=start, hi=stop):
         return integrate(run["time"], power(run, pairs), lo, hi) - idle_energy(pairs, lo, hi)
 
-    e_switch = energy(switch) / TOGGLES
+    e_switch = (energy(rails) - energy(phase) - energy(shift) - energy(logic)) / TOGGLES
     e_phase = energy(phase) / TOGGLES
     e_shift = energy(shift) / TOGGLES
-    first = energy(switch + phase + shift, start, middle) / (TOGGLES / 2)
-    second = energy(switch + phase + shift, middle, stop) / (TOGGLES / 2)
+    first = (energy(rails, start, middle) - energy(logic, start, middle)) / (TOGGLES / 2)
+    second = (energy(rails, middle, stop) - energy(logic, middle, stop)) / (TOGGLES / 2)
 
     # dead time at the phase outputs, both orders
     level = 0.5 * float(np.mean(run["v(vl)"]))

@@ -133,3 +133,59 @@ def test_trim_bisection_finds_each_threshold():
 def test_trim_fails_when_a_rail_never_trips():
     with pytest.raises(RuntimeError):
         trim.thresholds(ModelBench([1.20, 1.40, 1.40]), [0, 7, 7], 27.0)
+
+
+# ----------------------------------------------------------------------------
+# unit_chain_post: shifter errors, the worst delay and skew in both orders
+# ----------------------------------------------------------------------------
+
+def run_chain(tmp_path, nominal, low="chain_low.dat"):
+    for case, name in ((nominal, "unit_chain_nom.dat"), (low, "unit_chain_low.dat")):
+        if case is not None:
+            shutil.copy(os.path.join(CASES, case), os.path.join(tmp_path, name))
+    return run_post("unit_chain_post.py", None, None, tmp_path)
+
+
+@pytest.mark.parametrize("case,delay,skew,ratio", [
+    ("chain_nom_p_slow.dat", 0.30, 0.10, 8.0),
+    ("chain_nom_q_slow.dat", 0.35, 0.12, 6.667),
+])
+def test_chain_takes_the_worst_edge(tmp_path, case, delay, skew, ratio):
+    result, figures = run_chain(tmp_path, case)
+    assert result.returncode == 0, result.stderr
+    assert figures["ls_errors"] == 0
+    assert figures["ls_errors_low"] == 0
+    assert figures["ls_delay_ns"] == pytest.approx(delay, abs=0.002)
+    assert figures["ls_skew_ns"] == pytest.approx(skew, abs=0.002)
+    assert figures["dead_min_ns"] == pytest.approx(0.8, abs=0.002)
+    assert figures["dead_skew_ratio"] == pytest.approx(ratio, rel=0.02)
+    assert figures["hb_overlap_ns"] == 0
+
+
+def test_chain_counts_a_missed_edge_and_the_fall_after_it(tmp_path):
+    result, figures = run_chain(tmp_path, "chain_nom_missed.dat")
+    assert result.returncode == 0, result.stderr
+    assert figures["ls_errors"] == 2
+    assert figures["ls_errors_low"] == 0
+
+
+def test_chain_reads_the_low_layer_pass_apart(tmp_path):
+    result, figures = run_chain(tmp_path, "chain_nom_p_slow.dat", low="chain_nom_missed.dat")
+    assert result.returncode == 0, result.stderr
+    assert figures["ls_errors"] == 0
+    assert figures["ls_errors_low"] == 2
+
+
+def test_chain_sees_an_overlap(tmp_path):
+    result, figures = run_chain(tmp_path, "chain_nom_overlap.dat")
+    assert result.returncode == 0, result.stderr
+    assert figures["dead_min_ns"] == pytest.approx(-0.3, abs=0.002)
+    assert figures["dead_skew_ratio"] < 0
+    assert figures["hb_overlap_ns"] > 0.2
+
+
+@pytest.mark.parametrize("case", [None, "garbled_nan.dat", "garbled_empty.dat", "load1_sine.dat"])
+def test_chain_fails_on_bad_input(tmp_path, case):
+    result, figures = run_chain(tmp_path, case)
+    assert result.returncode != 0
+    assert "ls_delay_ns" not in figures

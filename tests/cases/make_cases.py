@@ -202,6 +202,78 @@ def garbled():
             handle.write("".join(line + "\n" for line in lines))
 
 
+# ----------------------------------------------------------------------------
+# unit_chain: phase lines, their shifters and the half-bridge gates
+# ----------------------------------------------------------------------------
+CHAIN_HEADER = ["time", "v(vl)", "v(vh)", "v(vin)", "v(st)", "v(p)", "v(q)",
+                "v(p1)", "v(q1)", "v(p2)", "v(q2)", "v(p3)", "v(q3)"] + [
+    "v(xunit.%s%d.%s)" % (column, layer, gate) for layer in range(3) for column in "ab"
+    for gate in ("gn", "gp")]
+CHAIN_HEADER = CHAIN_HEADER[:13] + [
+    "v(xunit.xa0.gn)", "v(xunit.xa0.gp)", "v(xunit.xb0.gn)", "v(xunit.xb0.gp)",
+    "v(xunit.xa1.gn)", "v(xunit.xa1.gp)", "v(xunit.xb1.gn)", "v(xunit.xb1.gp)",
+    "v(xunit.xa2.gn)", "v(xunit.xa2.gp)", "v(xunit.xb2.gn)", "v(xunit.xb2.gp)"]
+
+
+def level(t, edges, edge_time=0.1e-9):
+    """0..1 square wave with linear edges, from a list of (time, rising)."""
+    value = 0.0
+    for when, rising in edges:
+        share = min(max((t - when) / edge_time, 0.0), 1.0)
+        value = share if rising else 1.0 - share
+        if t < when + edge_time:
+            break
+    return value
+
+
+def chain(name, layer1, dead, p_delays, q_delays, skipped=None):
+    """Phase changes every 10 ns from 22 ns: P and Q swap with `dead` between
+    one line falling and the other rising.  The shifters of layer k follow P and
+    Q after p_delays[k] and q_delays[k]; `skipped` = (layer, index) holds that P
+    shifter low from the given P rising edge to the next one."""
+    others = [layer1, 1.5, 1.5]
+    rails = [0.0, layer1, layer1 + 1.5, layer1 + 3.0]
+    changes = [22e-9 + 10e-9 * k for k in range(9)]
+    # P starts off, Q on; even changes turn P on, odd ones turn Q on
+    p_edges, q_edges = [], []
+    for k, when in enumerate(changes):
+        if k % 2 == 0:
+            q_edges.append((when, False))
+            p_edges.append((when + dead, True))
+        else:
+            p_edges.append((when, False))
+            q_edges.append((when + dead, True))
+    q_start = [(0.0, True)] + q_edges
+    # 1 ns steps, and 10 ps steps near every edge
+    grid = set(round(k * 1e-9, 15) for k in range(106))
+    for when, _ in p_edges + q_edges:
+        for k in range(-10, 70):
+            grid.add(round(when + k * 10e-12, 15))
+    rows = []
+    for t in sorted(g for g in grid if 0.0 <= g <= 105e-9):
+        p = level(t, p_edges)
+        q = level(t, q_start)
+        row = [t, rails[1], rails[2], rails[3], 0.0, layer1 * p, layer1 * q]
+        shifted = []
+        for k in range(3):
+            pk = level(t - p_delays[k], p_edges)
+            if skipped and skipped[0] == k:
+                start = p_edges[skipped[1]][0] + p_delays[k]
+                stop = p_edges[skipped[1] + 2][0] + p_delays[k]
+                if start <= t < stop:
+                    pk = 0.0
+            qk = level(t - q_delays[k], q_start)
+            swing = rails[k + 1] - rails[k]
+            row += [rails[k] + swing * pk, rails[k] + swing * qk]
+            shifted.append((pk, qk, rails[k], rails[k + 1]))
+        for pk, qk, low, high in shifted:
+            swing = high - low
+            # column A: n on in P, p on in Q; column B the other way round
+            row += [low + swing * pk, high - swing * qk, low + swing * qk, high - swing * pk]
+        rows.append(row)
+    write(name, CHAIN_HEADER, rows)
+
+
 if __name__ == "__main__":
     load1_sine()
     load1_ramp()
@@ -221,4 +293,16 @@ if __name__ == "__main__":
     dr4("dr4_offset.dat", {"a": -0.003, "b": -0.003, "c": 0.003, "d": -0.003})
     # the fast falling ramp trips 6 mV early against the slow one
     dr4("dr4_early_a.dat", {"a": -0.006, "b": 0.0, "c": 0.0, "d": 0.0})
+    # P delays 0.20, 0.25, 0.30 ns and Q delays 0.20, 0.22, 0.24 ns: worst delay
+    # 0.30 ns and worst skew 0.10 ns on P; dead time 0.8 ns
+    chain("chain_nom_p_slow.dat", 1.5, 0.8e-9, [0.20e-9, 0.25e-9, 0.30e-9], [0.20e-9, 0.22e-9, 0.24e-9])
+    # the other way round: worst delay 0.35 ns and skew 0.12 ns on Q
+    chain("chain_nom_q_slow.dat", 1.5, 0.8e-9, [0.20e-9, 0.21e-9, 0.22e-9], [0.23e-9, 0.35e-9, 0.27e-9])
+    # layer 2's P shifter misses its rising edge at the third P rise and the
+    # fall after it: two errors
+    chain("chain_nom_missed.dat", 1.5, 0.8e-9, [0.20e-9, 0.25e-9, 0.30e-9], [0.20e-9, 0.22e-9, 0.24e-9],
+          skipped=(1, 4))
+    # Q turns on 0.3 ns before P turns off: the switches of every bridge overlap
+    chain("chain_nom_overlap.dat", 1.5, -0.3e-9, [0.20e-9, 0.25e-9, 0.30e-9], [0.20e-9, 0.22e-9, 0.24e-9])
+    chain("chain_low.dat", 1.2, 1.2e-9, [0.30e-9, 0.35e-9, 0.40e-9], [0.30e-9, 0.32e-9, 0.34e-9])
     garbled()
