@@ -9,6 +9,10 @@ BUILD      := build
 NETLIST    := $(BUILD)/netlist
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETS  := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
+DRAWN      := gl_cmp gl_trim gl_ls
+LAYOUTS    := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KL  ?= $(or $(PYTHON_EXE),python3)
 HD         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_MODELS  := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 OTHERS     := ss_cold,ss_hot,ff_cold,ff_hot
@@ -17,11 +21,12 @@ SEEDS      ?= 20
 SEED       ?= 7
 JOBS       ?= 4
 
-.PHONY: all build netlists logic-test test typ corners mismatch trim signoff clean
+.PHONY: all build netlists layouts core crossings pictures logic-test test typ corners mismatch trim \
+        signoff clean
 
 all: build
 
-build: netlists
+build: netlists layouts
 
 # ----------------------------------------------------------------------------
 # Leaf cells: xschem to SPICE
@@ -33,6 +38,26 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' \
 	  -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn core: Magic Tcl to GDS
+# ----------------------------------------------------------------------------
+layouts: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null \
+	  || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+
+# DRC, LVS, extraction and the block rows of each drawn cell, then the
+# comparator's delay with the extracted string and shifter around it
+core: build
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff sim $(CONFIG) cmpdelay --corner $(ALL) -j $(JOBS)
+
+pictures: layouts
+	for cell in $(DRAWN); do $(PYTHON_KL) layout/png.py $(BUILD)/layout/$$cell.gds doc/layout/$$cell.png; done
 
 # ----------------------------------------------------------------------------
 # Controller: synthesis to kit cells
@@ -79,7 +104,13 @@ trim: build
 	signoff sim $(CONFIG) trim --corner $(ALL) --samples 1 --seed $(SEED) -j $(JOBS)
 
 signoff: build
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; done
+
+# Every crossing of process, passives, supply and temperature, outside CI
+crossings: build
+	signoff run sweep/crossings.toml -j $(JOBS) || true
+	$(PYTHON) tools/crossing_table.py build/signoff/crossings > doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

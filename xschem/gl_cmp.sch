@@ -9,8 +9,8 @@ T {CLK low precharges OP, ON, X1 and X2 to VHI; CLK high evaluates. OP falls fir
 T {DP = not OP and DN = not ON return to zero while CLK is low; Q is a NOR latch set by DP and reset by DN.} 0 -920 0 0 0.25 0.25 {}
 T {Q has no reset and holds its last decision; it is valid after the first CLK high.} 0 -890 0 0 0.25 0.25 {}
 T {INP reaches the pair through RREF and CREF, a copy of the trim tap impedance: kickback stays common mode.} 0 -860 0 0 0.25 0.25 {}
-T {Deep n-well estimate: p-well 15 x 10 um, deep n-well 20 x 15 um.} 0 -830 0 0 0.25 0.25 {}
-T {The p-well junction is a plain C, as in gl_hb: the kit's diode_pw2dn injects round-off current off ground.} 0 -800 0 0 0.25 0.25 {}
+T {The cell sits in its own deep n-well; the p-well junction (CPW) and the substrate diode (XDSUB) are at the level above.} 0 -830 0 0 0.25 0.25 {}
+T {Input pair as drawn: dummy M1A M1A M2A M2A M2B M2B M1B M1B dummy, one finger each, dummies with gate, drain and source on TAIL.} 0 -800 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -660 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 -620 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -400 -580 0 0 {name=p3 lab=CLK}
@@ -20,18 +20,30 @@ C {devices/opin.sym} -400 -460 0 0 {name=p6 lab=Q}
 C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=VHI}
 C {devices/iopin.sym} -400 -380 0 0 {name=p8 lab=VLO}
 C {devices/iopin.sym} -400 -340 0 0 {name=p9 lab=SUB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=6 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A W=3 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=X1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INPI}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VLO}
-T {W=6 L=1 nf=2: input pair, W.L 6 um2 for sigma(Vos) near 3 mV} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=6 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+T {W=3 L=1 nf=2: half of the input pair (W.L 6 um2 in all, sigma(Vos) near 3 mV), split for a common centroid} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=M1B W=3 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l108 lab=X1}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l109 lab=INPI}
+C {devices/lab_pin.sym} 20 180 0 0 {name=l110 lab=TAIL}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l111 lab=VLO}
+T {W=3 L=1 nf=2: other half, matched to M1A} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2A W=3 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=X2}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VLO}
-T {W=6 L=1 nf=2: input pair, matched to M1} 340 40 0 0 0.2 0.2 {}
+T {W=3 L=1 nf=2: half of the input pair, matched to M1A} 340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 150 0 0 {name=M2B W=3 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 120 0 0 {name=l112 lab=X2}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l113 lab=INN}
+C {devices/lab_pin.sym} 320 180 0 0 {name=l114 lab=TAIL}
+C {devices/lab_pin.sym} 320 150 0 0 {name=l115 lab=VLO}
+T {W=3 L=1 nf=2: other half, matched to M2A} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=MT W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 270 0 0 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l10 lab=CLK}
@@ -167,21 +179,3 @@ C {devices/lab_pin.sym} 2700 -30 0 0 {name=l95 lab=INP}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=l96 lab=INPI}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l97 lab=VLO}
 T {L=60 um, about 60 kOhm: the tap source resistance, so both inputs settle alike after a kick} 2740 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 0 0 0 {name=CWDP value=2f}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l98 lab=DP}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l99 lab=VLO}
-T {wire to the next cell, 2 fF estimate} 1840 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 0 0 0 {name=CWDN value=2f}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l100 lab=DN}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l101 lab=VLO}
-C {devices/capa.sym} 2200 0 0 0 {name=CWQ value=2f}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l102 lab=Q}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=l103 lab=VLO}
-C {devices/capa.sym} 0 600 0 0 {name=CPW value=51f}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l104 lab=VLO}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l105 lab=VHI}
-T {p-well to deep n-well junction at the layer voltage: 0.25 fF/um2, 0.27 fF/um on 150 um2, 50 um, estimate} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 300 600 0 0 {name=DSUB model=model__parasitic__diode_ps2dn area=300 perim=70 spiceprefix=X}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l106 lab=SUB}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l107 lab=VHI}
-T {substrate to deep n-well, 300 um2, 70 um} 340 640 0 0 0.2 0.2 {}

@@ -10,8 +10,7 @@ T {A fine step is 1/16 of a unit, 1/641 of the string: LSB 4.0 mV of threshold a
 T {Code c selects fine node 15 - c, so a higher code gives a lower tap and a higher threshold.} 0 -890 0 0 0.25 0.25 {}
 T {Taps 7 and 8 straddle r = 0.5356 (threshold 1.400 V for a 0.75 V reference).} 0 -860 0 0 0.25 0.25 {}
 T {CTOP and CBOT hold the tap at r of the layer for fast moves; the string sets it at DC.} 0 -830 0 0 0.25 0.25 {}
-T {Deep n-well estimate: p-well 15 x 10 um, deep n-well 20 x 20 um.} 0 -800 0 0 0.25 0.25 {}
-T {The p-well junction is a plain C, as in gl_hb: the kit's diode_pw2dn injects round-off current off ground.} 0 -770 0 0 0.25 0.25 {}
+T {The drawn row adds a dummy unit at each end, tied to VLO; the junctions of the cell's wells are carried by the level above.} 0 -800 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -660 0 0 {name=p1 lab=VHI}
 C {devices/iopin.sym} -400 -620 0 0 {name=p2 lab=VLO}
 C {devices/opin.sym} -400 -580 0 0 {name=p3 lab=TAP}
@@ -616,23 +615,12 @@ C {devices/lab_pin.sym} 6920 -30 0 0 {name=l455 lab=T3B}
 C {devices/lab_pin.sym} 6880 0 0 0 {name=l456 lab=T3}
 C {devices/lab_pin.sym} 6920 30 0 0 {name=l457 lab=VLO}
 C {devices/lab_pin.sym} 6920 0 0 0 {name=l458 lab=VLO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 400 0 0 {name=CTOP model=cap_mim_m3_1 W=16.37 L=16.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 400 0 0 {name=CTOP model=cap_mim_m3_1 W=4.83 L=4.83 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 6000 370 0 0 {name=l459 lab=TAP}
 C {devices/lab_pin.sym} 6000 430 0 0 {name=l460 lab=VHI}
-T {W=L=16.37 um, 0.536 pF: r of the 1 pF divider} 6040 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 400 0 0 {name=CBOT model=cap_mim_m3_1 W=14.73 L=14.73 MF=1 spiceprefix=X}
+T {11 units of W=L=4.83 um, 0.546 pF: r of the 1 pF divider, as the single 16.37 um plate gave} 6040 440 0 0 0.2 0.2 {}
+T {Equal units hold CTOP/CBOT at 11/9 over the cap corners, where two plate sizes drift apart with their edge bias.} 6040 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 400 0 0 {name=CBOT model=cap_mim_m3_1 W=4.83 L=4.83 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 6300 370 0 0 {name=l461 lab=TAP}
 C {devices/lab_pin.sym} 6300 430 0 0 {name=l462 lab=VLO}
-T {W=L=14.73 um, 0.434 pF: 1 - r, less about 30 fF of switch and comparator input} 6340 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6600 400 0 0 {name=CWTAP value=2f}
-C {devices/lab_pin.sym} 6600 370 0 0 {name=l463 lab=TAP}
-C {devices/lab_pin.sym} 6600 430 0 0 {name=l464 lab=VLO}
-T {wire to the comparator, 2 fF estimate} 6640 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6000 800 0 0 {name=CPW value=51f}
-C {devices/lab_pin.sym} 6000 830 0 0 {name=l465 lab=VLO}
-C {devices/lab_pin.sym} 6000 770 0 0 {name=l466 lab=VHI}
-T {p-well to deep n-well junction at the layer voltage: 0.25 fF/um2, 0.27 fF/um on 150 um2, 50 um, estimate} 6040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 6300 800 0 0 {name=DSUB model=model__parasitic__diode_ps2dn area=400 perim=80 spiceprefix=X}
-C {devices/lab_pin.sym} 6300 830 0 0 {name=l467 lab=SUB}
-C {devices/lab_pin.sym} 6300 770 0 0 {name=l468 lab=VHI}
-T {substrate to deep n-well, 400 um2, 80 um} 6340 840 0 0 0.2 0.2 {}
+T {9 units of W=L=4.83 um, 0.446 pF: 1 - r, less about 30 fF of switch and comparator input; 0.8 % over the 14.73 um plate} 6340 440 0 0 0.2 0.2 {}
