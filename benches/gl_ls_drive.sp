@@ -43,8 +43,13 @@ CWPB pb vss 15f
 
 *--- DUT: the three shifters of one line, layer 1 through a replica
 XS1P p pb p1 p1b vl  vss vss gl_ls
-XS2P p pb p2 p2b vh  vl  vss gl_ls
+XS2P s2 r2 p2 p2b vh2 vl  vss gl_ls
 XS3P p pb p3 p3b vin vh  vss gl_ls
+
+*--- probes: the layer-2 shifter's inputs and supply
+VS2 p  s2  0
+VR2 pb r2  0
+VD2 vh vh2 0
 
 *--- loads: two half-bridge inputs and a wire on each output
 CL1 p1 vss 12f
@@ -56,7 +61,7 @@ CL3 p3 vh  12f
 .ic v(xs2p.lq)={vlayer}     v(xs2p.lqb)={2*vlayer}
 .ic v(xs3p.lq)={2*vlayer}   v(xs3p.lqb)={3*vlayer}
 
-.save v(vl) v(p) v(pb) v(p1) v(p1b) v(p2) v(p2b) v(p3) v(p3b)
+.save v(vl) v(vh) v(p) v(pb) v(p1) v(p1b) v(p2) v(p2b) v(p3) v(p3b) i(VS2) i(VR2) i(VD2)
 
 *--- control
 .control
@@ -119,9 +124,17 @@ end
 
 let ls_delay_ns = vecmax(delays)*1e9
 let ls_delay_min_ns = vecmin(delays)*1e9
+* energy of one shifter edge: what the lines put into the layer-2
+* shifter's S and R inputs and what its own layer supplies, over one set
+* and one reset (40 to 60 ns), halved
+let pin = v(p)*i(VS2) + v(pb)*i(VR2) + (v(vh) - v(vl))*i(VD2)
+meas tran e_pair integ pin from=40n to=60n
+let ls_energy_fj = e_pair/2*1e15
+
 echo "ls_edges = $&count"
 echo "ls_errors = $&errors"
 echo "ls_delay_min_ns = $&ls_delay_min_ns"
 echo "ls_delay_ns = $&ls_delay_ns"
+echo "ls_energy_fj = $&ls_energy_fj"
 .endc
 .end
