@@ -15,7 +15,7 @@
 * current shifts the reference by 10 mV (referred to the layer) within about
 * 60 ns, and the tap by as much over about 300 ns through the string.  With
 * 100 ns of hold the ramps started on a reference and tap still moving apart
-* (docs/failures/ramp-trip-settling.md); after 1.2 us they agree within
+* (doc/failures/ramp-trip-settling.md); after 1.2 us they agree within
 * 0.1 mV, as in the running macro, where the clock never stops.
 * a: -0.7 V/us, b: -0.1 V/us, c: +0.7 V/us.  d falls at -0.03 V/us, 0.3 mV a
 * sample; its trip is the circuit's own DC threshold, comparator offset

@@ -16,6 +16,9 @@ RESOLUTION = 0.3e-3
 PERIOD = 10e-9
 STOP = 9e-9
 
+# range case: the input pair's offset, sigma of a W.L = 6 um2 lvt pair (gl_cmp)
+PAIR_SIGMA = 3.0e-3
+
 DECK = """* trim: rail thresholds in trim mode
 .include {header}
 .include {netlist}
@@ -48,12 +51,12 @@ CCK3 clk3b vh 5f
 
 *--- rails: string, comparator, decision down to layer 1
 XT1 vl vss tap1 t1_3 t1_2 t1_1 t1_0 vss gl_trim
-XC1 ref1 tap1 clk dp1 dn1 cmp1 vl vss vss gl_cmp
+XC1 refc1 tap1 clk dp1 dn1 cmp1 vl vss vss gl_cmp
 XT2 vh vl tap2 t2_3 t2_2 t2_1 t2_0 vss gl_trim
-XC2 ref2 tap2 clk2 dp2 dn2 q2 vh vl vss gl_cmp
+XC2 refc2 tap2 clk2 dp2 dn2 q2 vh vl vss gl_cmp
 XD2 dp2 dn2 cmp2 cmp2b vl vss vss gl_ls
 XT3 vin vh tap3 t3_3 t3_2 t3_1 t3_0 vss gl_trim
-XC3 ref3 tap3 clk3 dp3 dn3 q3 vin vh vss gl_cmp
+XC3 refc3 tap3 clk3 dp3 dn3 q3 vin vh vss gl_cmp
 XD3 dp3 dn3 cmp3 cmp3b vl vss vss gl_ls
 
 *--- loads: output pins
@@ -185,11 +188,22 @@ def thresholds(bench, codes, temp):
     return [(l + h) / 2 for l, h in zip(low, high)]
 
 
+def shift_sigma():
+    """Offset of every rail's input pair, in sigmas, from --shift-sigma N (range case)."""
+    args = sys.argv[1:]
+    if not args:
+        return 0.0
+    if len(args) != 2 or args[0] != '--shift-sigma':
+        raise ValueError('usage: trim.py [--shift-sigma N]')
+    return float(args[1])
+
+
 def main():
     folder = os.environ['SIGNOFF_DIR']
     temp = float(os.environ['SIGNOFF_TEMP'])
-    references = ''.join('VREF%d ref%d_d %s DC 0.75\nRREF%d ref%d_d ref%d 1k\n' % (k, k, LOWER[k], k, k, k)
-                         for k in (1, 2, 3))
+    shift = shift_sigma() * PAIR_SIGMA
+    references = ''.join('VREF%d ref%d_d %s DC 0.75\nRREF%d ref%d_d ref%d 1k\nVOS%d ref%d refc%d DC %.6f\n'
+                         % (k, k, LOWER[k], k, k, k, k, k, k, shift) for k in (1, 2, 3))
     codes = ''.join('VT%d_%d t%d_%d %s DC 0\n' % (k, b, k, b, LOWER[k]) for k in (1, 2, 3) for b in range(4))
     deck = os.path.join(folder, 'trim_run.sp')
     with open(deck, 'w') as handle:
@@ -198,13 +212,28 @@ def main():
     session = Session(deck, os.path.join(folder, 'ngspice.log'))
     try:
         bench = Bench(session)
-        before = thresholds(bench, [MID_CODE] * 3, temp)
-        trimmed = [MID_CODE] * 3
-        for rail in (1, 2, 3):
-            trimmed[rail - 1] = search_code(bench, rail, trimmed)
-        after = thresholds(bench, trimmed, temp)
+        if shift:
+            # range case: the search and the result, both at the trim condition
+            trimmed = [MID_CODE] * 3
+            for rail in (1, 2, 3):
+                trimmed[rail - 1] = search_code(bench, rail, trimmed)
+            at_trim = thresholds(bench, trimmed, TRIM_TEMP)
+        else:
+            before = thresholds(bench, [MID_CODE] * 3, temp)
+            trimmed = [MID_CODE] * 3
+            for rail in (1, 2, 3):
+                trimmed[rail - 1] = search_code(bench, rail, trimmed)
+            after = thresholds(bench, trimmed, temp)
     finally:
         session.close()
+
+    if shift:
+        for rail in (1, 2, 3):
+            print('range_code_rail%d = %d' % (rail, trimmed[rail - 1]))
+        for rail in (1, 2, 3):
+            print('range_thr_v = %.5f' % at_trim[rail - 1])
+        print('range_residual_lsb = %.3f' % max(abs(v - TARGET) / LSB for v in at_trim))
+        return
     for rail in (1, 2, 3):
         print('code_rail%d = %d' % (rail, trimmed[rail - 1]))
     for rail in (1, 2, 3):
@@ -213,7 +242,6 @@ def main():
         print('thr_after_v = %.5f' % after[rail - 1])
     print('steps = %d' % session.count)
     print('unsettled_reads = %d' % bench.unsettled)
-
 
 if __name__ == '__main__':
     try:

@@ -5,7 +5,7 @@
 // K_UP = 4: the layer answers a new group unit over several cycles, so
 // trips run on after each step; with K_UP = 2 the group overshot by one or
 // two units and layer 1 cycled 62-80 mV at the fast corners
-// (docs/failures/ripple-limit-cycle.md).  K_DOWN = 8 > K_UP keeps hysteresis.
+// (doc/failures/ripple-limit-cycle.md).  K_DOWN = 8 > K_UP keeps hysteresis.
 module gl_ctrl #(
     parameter int K_UP   = 4,
     parameter int K_DOWN = 8
