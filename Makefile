@@ -110,7 +110,8 @@ signoff: build
 # Every crossing of process, passives, supply and temperature, outside CI
 crossings: build
 	signoff run sweep/crossings.toml -j $(JOBS) || true
-	$(PYTHON) tools/crossing_table.py build/signoff/crossings > doc/crossings.md
+	$(PYTHON) tools/crossing_table.py sweep/crossings.toml build/signoff/crossings > $(BUILD)/crossings.md
+	mv $(BUILD)/crossings.md doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)
