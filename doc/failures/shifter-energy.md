@@ -1,0 +1,28 @@
+# Shifter edge energy over the plan's 50 fJ
+
+Seen: gl_ls takes 71 to 93 fJ an edge, drawn and extracted (`signoff run
+signoff/gl_ls.toml`, commit 9815d78; tt 80, ss_cold 75, ss_hot 71, ff_cold 93,
+ff_hot 90 fJ), against the plan's 50 fJ.  The bench counts what the phase line
+puts into S and R and what the shifter's own layer supplies over one set and
+one reset, with 12 fF of half-bridge input on OUT.  At tt that is 48 fJ from
+the line and 112 fJ from the layer for the pair: the 12 fF output load takes
+about 27 fJ, the bias 12 fJ, the latch and its wiring the rest.
+
+Attempt 1: coupling capacitor from 8 to 18 fF so that DP could set the latch
+(`shifter-weak-set.md`): 65 to 83 fJ on the old bench with ideal 100 ps
+input edges and 10 fF loads.
+
+Attempt 2: the pre-biased shifter of `shifter-missed-edges.md`, with 12.5 fF
+coupling capacitors and no pulse inverters: the smaller capacitor is spent
+again in the latch pull-ups, doubled to 0.84 um for a 0.44 ns worst delay,
+in the bias (0.3 to 1.5 uA), and in the drawn wiring (about 15 to 20 fJ more
+than the schematic).
+
+Attempt 3: latch pull-ups back to 0.42 um, on the schematics
+(`signoff sim` of `benches/gl_ls_drive.sp` at tt, ss_cold and ff_hot): 57 to
+66 fJ against 61 to 73 fJ with 0.84 um, still over 50 fJ, while the drawn cell
+then takes 0.64 ns at ss_cold against the 0.6 ns row.  Not kept.  A smaller
+coupling capacitor would take margin from the set (the shifter fails below
+about 3 fF at ss, -20 C and a 1.2 V layer), so it was not tried.
+
+The item stays on `signoff/pending`.
