@@ -169,15 +169,20 @@ LAYER_CAP = 1e-9
 LOAD = 1e-3
 
 
-def load1(waves):
+def load1(waves, stop=3e-6):
     """Minimum over the run, ripple and efficiency over its second half."""
     time = column(waves, "time")
     figures = {}
     for number, voltage in enumerate(layers(waves), start=1):
-        figures[f"l{number}_min_v"] = minimum(time, voltage, 0.0, 3e-6)
-        figures[f"l{number}_ripple_mv"] = 1e3 * ripple(time, voltage, 1.5e-6, 3e-6)
-    figures["eff_pct"] = 100 * efficiency(waves, [LOAD, 0, 0], LAYER_CAP, 1.5e-6, 3e-6)
+        figures[f"l{number}_min_v"] = minimum(time, voltage, 0.0, stop)
+        figures[f"l{number}_ripple_mv"] = 1e3 * ripple(time, voltage, stop / 2, stop)
+    figures["eff_pct"] = 100 * efficiency(waves, [LOAD, 0, 0], LAYER_CAP, stop / 2, stop)
     return figures
+
+
+def load1_short(waves):
+    """The load1 figures of a 1.2 us run (the crossing sweep)."""
+    return load1(waves, stop=1.2e-6)
 
 
 def transitions(time, value, level, start, stop):
@@ -246,7 +251,7 @@ def run_post(program, file_name, figures_of, number_format="{:.6g}"):
     return 0
 
 
-BENCHES = {"load1": load1, "startup": startup, "alone": alone, "reset": reset,
+BENCHES = {"load1": load1, "load1_short": load1_short, "startup": startup, "alone": alone, "reset": reset,
            "controller": controller}
 
 

@@ -54,6 +54,16 @@ def test_efficiency_takes_out_stored_energy():
     assert figures["eff_pct"] == pytest.approx(100 * e_load / (e_in - e_stored), abs=0.01)
 
 
+def test_load1_short_takes_its_own_windows():
+    # the ramp of load1_ramp starts at 1.5 us, after the short run's 0.6-1.2 us
+    figures = measure.load1_short(case("load1_ramp.dat"))
+    assert figures["l1_ripple_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["eff_pct"] == pytest.approx(100 * 1.40 / 2.25, abs=0.01)
+    figures = measure.load1_short(case("load1_sine.dat"))
+    assert figures["l1_min_v"] == pytest.approx(1.330, abs=0.002)
+    assert figures["l1_ripple_mv"] == pytest.approx(40.0, abs=0.5)
+
+
 def test_mean_weights_unequal_steps():
     time = np.array([0.0, 1.0, 4.0])
     value = np.array([0.0, 1.0, 1.0])
