@@ -29,11 +29,6 @@ RT0 t0_d t0 1k
 *--- DUT
 XTRIM vhi vlo tap t3 t2 t1 t0 sub gl_trim
 
-*--- junctions of the cell's wells, carried outside the cell
-* p-well 4580 um2 and 410 um of edge in the deep n-well; deep n-well 5111 um2, 286 um
-CPW   vhi vlo 1.26p
-XDSUB sub vhi sky130_fd_pr__model__parasitic__diode_ps2dn area=5111 perim=286
-
 *--- load: comparator input gate
 CIN tap vlo 10f
 

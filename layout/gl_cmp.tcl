@@ -2,9 +2,9 @@
 # gl_cmp.tcl          layout of the StrongARM comparator in deep n-well
 # ============================================================================
 
-# CREF lies over the transistors.  Every net is wired on li, m1 and m2 only,
-# so metal 3 and 4 are left to the capacitor, whose bottom plate on VLO
-# shields the circuit from its top plate.
+# RREF and CREF copy the trim string's tap: its resistor unit in a row with
+# end dummies, and its divider's MIM units in the divider's array, below the
+# input pair.
 
 file mkdir build/layout
 cellname create gl_cmp_build
@@ -42,6 +42,9 @@ proc centred {x y size} {
 proc via1 {x y} { centred $x $y 0.26; sky130::via1_draw }
 proc via2 {x y} { centred $x $y 0.28; sky130::via2_draw }
 proc via3 {x y} { centred $x $y 0.32; sky130::via3_draw }
+
+# m1 of a via's size, where a twin wire has its via
+proc pad {x y} { centred $x $y 0.26; paint m1 }
 
 # mcon strip on a tap ring's li, with its m1
 proc strap {x1 y1 x2 y2} {
@@ -144,21 +147,42 @@ proc bridge {name side x} {
     return $y
 }
 
-# strip bridged to x, then on m1 to a track of the channel
-proc drain {name side x track} {
-    global tracks
-    set y [bridge $name $side $x]
+# m1 from y_from to a track of the channel, with its via.  A wire of OP, ON,
+# Q or QB runs on to its twin's track, with a pad there, and a wire of CLK
+# runs across both OP and ON, so twin wires are mirror images in length.
+proc column {x y_from track} {
+    global tracks twins
     set y_track [dict get $tracks $track]
-    vwire m1 $x $y $y_track 0.17
+    set pads {}
+    set ys [list $y_track]
+    if {[dict exists $twins $track]} {
+        set pads [list [dict get $tracks [dict get $twins $track]]]
+        set ys [concat $ys $pads]
+        set margin 0
+    } elseif {$track eq "CLK"} {
+        lappend ys [dict get $tracks OP] [dict get $tracks ON]
+        set margin 0.13
+    } else {
+        set margin 0
+    }
+    if {$y_from < $y_track} {
+        set y_end [expr {[tcl::mathfunc::max {*}$ys] + $margin}]
+    } else {
+        set y_end [expr {[tcl::mathfunc::min {*}$ys] - $margin}]
+    }
+    vwire m1 $x $y_from $y_end 0.17
+    foreach y $pads { pad $x $y }
     via1 $x $y_track
 }
 
-# gate pad on m1 to a track of the channel
+# strip bridged to x, then to a track
+proc drain {name side x track} {
+    column $x [bridge $name $side $x] $track
+}
+
+# gate pad to a track
 proc gate {name track} {
-    global tracks
-    set y_track [dict get $tracks $track]
-    vwire m1 [field $name x] [field $name pad] $y_track 0.17
-    via1 [field $name x] $y_track
+    column [field $name x] [field $name pad] $track
 }
 
 # ----------------------------------------------------------------------------
@@ -175,20 +199,44 @@ set pair_top 0.905
 set pair_pad -0.87
 proc strip_x {j} { global pitch; return [expr {($j - 5) * $pitch}] }
 proc finger_x {i} { global pitch; return [expr {($i - 4.5) * $pitch}] }
-
-set y_tail 1.9
-set y_x2   2.5
-set y_x1   3.1
-set y_inpi $pair_pad
 set y_inn  -1.75
+set y_inpi [expr {$y_inn - 0.55}]
 
-foreach {net strips} [list $y_tail {0 1 3 5 7 9 10} $y_x2 {4 6} $y_x1 {2 8}] {
-    foreach j $strips {
-        vwire m1 [strip_x $j] $pair_top $net
-        via1 [strip_x $j] $net
-    }
+# Buses between the pair's ring and the VLO rail: TAIL, X1, X2, TAIL, so
+# that X1 and X2 each lie between TAIL and the other.  Every X riser (the
+# pair's drains and the latch sources coming down) runs through both X rows
+# with a via on its own and a pad on the other, and each has one TAIL wire
+# beside it at the pair's pitch: strip 1 or 9 beside the outer X1 strips,
+# the centre strip beside the inner X2 strips.
+set pitch_bus 0.55
+set y_bus 2.5
+set y_tail  [expr {$y_bus - 1.5 * $pitch_bus}]
+set y_x1    [expr {$y_bus - 0.5 * $pitch_bus}]
+set y_x2    [expr {$y_bus + 0.5 * $pitch_bus}]
+set y_tail2 [expr {$y_bus + 1.5 * $pitch_bus}]
+set y_x_top [expr {$y_x2 + 0.13}]
+
+foreach j {0 3 7 10} {
+    vwire m1 [strip_x $j] $pair_top $y_tail
+    via1 [strip_x $j] $y_tail
 }
-hwire m2 $y_tail [expr {[strip_x 0] - 0.13}] [expr {[strip_x 10] + 0.13}] 0.3
+foreach j {1 9} {
+    vwire m1 [strip_x $j] $pair_top $y_x_top
+    via1 [strip_x $j] $y_tail
+    pad [strip_x $j] $y_x1
+    pad [strip_x $j] $y_x2
+}
+foreach {j own other} [list 2 $y_x1 $y_x2  8 $y_x1 $y_x2  4 $y_x2 $y_x1  6 $y_x2 $y_x1] {
+    vwire m1 [strip_x $j] $pair_top $y_x_top
+    via1 [strip_x $j] $own
+    pad [strip_x $j] $other
+}
+foreach y [list $y_tail $y_tail2] {
+    hwire m2 $y [expr {[strip_x 0] - 0.13}] [expr {[strip_x 10] + 0.13}] 0.3
+}
+foreach y [list $y_x1 $y_x2] {
+    hwire m2 $y [expr {[strip_x 2] - 0.13}] [expr {[strip_x 8] + 0.13}] 0.3
+}
 
 # dummy gates to the end strips
 foreach {i j} {0 0 9 10} {
@@ -197,13 +245,19 @@ foreach {i j} {0 0 9 10} {
     vwire m1 $x -0.985 -0.5
 }
 
-# A gates on the INPI bus, B gates down to the INN bus
-foreach i {1 2 7 8} { via1 [finger_x $i] $y_inpi }
-foreach i {3 4 5 6} {
-    vwire m1 [finger_x $i] $y_inn $pair_pad
-    via1 [finger_x $i] $y_inn
+# Gate buses below the pair, clear of the strips: every gate runs down
+# through both, with a via on its own (INN for B, INPI for A) and a pad on
+# the other, and INN spans the A fingers as INPI does.
+foreach i {1 2 3 4 5 6 7 8} {
+    set x [finger_x $i]
+    vwire m1 $x [expr {$y_inpi - 0.13}] $pair_pad
+    if {$i in {3 4 5 6}} {
+        via1 $x $y_inn; pad $x $y_inpi
+    } else {
+        via1 $x $y_inpi; pad $x $y_inn
+    }
 }
-hwire m2 $y_inn [expr {[finger_x 3] - 0.13}] [expr {[finger_x 6] + 0.13}] 0.3
+hwire m2 $y_inn [expr {[finger_x 1] - 0.13}] [expr {[finger_x 8] + 0.13}] 0.3
 
 # pair ring sides up to the VLO rail
 foreach side {-1 1} {
@@ -246,21 +300,46 @@ row_device xm16 p 0.84 0.15  11.99
 set p_row {xm20 xm19 xm11 xm9 xm7 xm5 xm6 xm8 xm10 xm13 xm15 xm16}
 
 # ----------------------------------------------------------------------------
-# RREF: res_high_po_0p35 in six segments, 60 um between its contacts
+# RREF: twelve of the trim string's units in series, a dummy at each end
 # ----------------------------------------------------------------------------
-# Both contacts are at the bottom: INPI on the right, INP on the left.
-set x_res -16.5
+# The row is gl_trim's: units 0 to 13 at a pitch of 0.83 um, dummies 0 and 13
+# tied to the ring (VLO) in li, neighbours linked on m1 at alternate ends.
+# INP enters unit 1 and INPI leaves unit 12, both at the bottom.  The ring's
+# right side stays where the VLO rail begins.
+set x_res -19.82
 set y_res 4.48
-lassign [place xrref sky130_fd_pr__res_high_po_0p35 {l 10.6 nx 6 snake 1} $x_res $y_res] \
+lassign [place xrref sky130_fd_pr__res_high_po_0p35 {w 0.35 l 5 nx 14 guard 1} $x_res $y_res] \
     res_half_x res_half_y
-set x_inpi [expr {$x_res + 2.075}]
-set x_inp  [expr {$x_res - 2.075}]
-foreach x [list $x_inp $x_inpi] {
-    strap [expr {$x - 0.085}] [expr {$y_res - 5.2}] [expr {$x + 0.085}] [expr {$y_res - 3.23}]
+# unit strips and their contact heads, from the generator
+proc unit_x {p} { global x_res; return [expr {$x_res - 5.395 + 0.83 * $p}] }
+set y_res_lo [expr {$y_res - 3.5}]
+set y_res_hi [expr {$y_res + 3.5}]
+
+# links and dummies
+
+for {set p 1} {$p < 12} {incr p} {
+    set y [expr {$p % 2 ? $y_res_hi : $y_res_lo}]
+    rect m1 [expr {[unit_x $p] - 0.125}] [expr {$y - 0.3}] [expr {[unit_x [expr {$p + 1}]] + 0.125}] [expr {$y + 0.3}]
 }
+foreach p {0 13} {
+    set x [unit_x $p]
+    rect li [expr {$x - 0.175}] [expr {$y_res - 5.22}] [expr {$x + 0.175}] [expr {$y_res - 4.5}]
+    rect li [expr {$x - 0.175}] [expr {$y_res + 4.5}] [expr {$x + 0.175}] [expr {$y_res + 5.22}]
+}
+set x_inp  [unit_x 1]
+set x_inpi [unit_x 12]
+
+# ring strapped on its left, bottom and right sides: the right side meets
+# the VLO rail, the left side the capacitor array's VLO spine
 set x_res_ring [expr {$x_res + $res_half_x}]
-strap [expr {$x_res_ring - 0.085}] [expr {$y_res - $res_half_y + 0.3}] \
-      [expr {$x_res_ring + 0.085}] [expr {$y_res + $res_half_y - 0.3}]
+set x_res_left [expr {$x_res - $res_half_x}]
+set y_res_foot [expr {$y_res - $res_half_y}]
+foreach x [list $x_res_left $x_res_ring] {
+    strap [expr {$x - 0.085}] [expr {$y_res_foot + 0.3}] [expr {$x + 0.085}] [expr {$y_res + $res_half_y - 0.3}]
+    vwire m1 $x [expr {$y_res_foot - 0.115}] [expr {$y_res_foot + 0.4}]
+}
+strap [expr {$x_res_left + 0.4}] [expr {$y_res_foot - 0.085}] [expr {$x_res_ring - 0.4}] [expr {$y_res_foot + 0.085}]
+hwire m1 $y_res_foot [expr {$x_res_left - 0.115}] [expr {$x_res_ring + 0.115}]
 
 # ----------------------------------------------------------------------------
 # Sources to the rails
@@ -301,24 +380,38 @@ foreach name $p_row {
 # ----------------------------------------------------------------------------
 # X1, X2 and TAIL
 # ----------------------------------------------------------------------------
-vwire m1 [field xm3 right] $y_x1 [field xm3 bottom]
-via1 [field xm3 right] $y_x1
-vwire m1 [field xm4 left] $y_x2 [field xm4 bottom]
-via1 [field xm4 left] $y_x2
+# The latch sources come down through the rail to both X rows, X1 on the
+# left and X2 on the right, each with its via on its own row.
+foreach {name side own other} [list xm3 right $y_x1 $y_x2 xm4 left $y_x2 $y_x1] {
+    set x [field $name $side]
+    vwire m1 $x [expr {$y_x1 - 0.13}] [field $name bottom]
+    via1 $x $own
+    pad $x $other
+}
 
-# the centre strip of the pair rises into the tail switch's drain
-vwire m1 [field xmt left] $pair_top [field xmt bottom]
+# VLO shields up from the rail between the latch sources and the tail
+# switch, whose drain (TAIL) and source (VLO) would face X1 and X2 unalike
+foreach x {-1.2 1.2} { vwire m1 $x $y_vlo [field xm3 top] }
 
-# X1 and X2 precharge from the p-row: m1 down to just above the rail, then m2
+# the centre strip of the pair rises into the tail switch's drain, with a
+# via on each TAIL row
+set x [field xmt left]
+vwire m1 $x $pair_top [field xmt bottom]
+via1 $x $y_tail
+via1 $x $y_tail2
+pad $x $y_x1
+pad $x $y_x2
+
+# X1 and X2 precharge from the p-row: m1 down to just above the rail, then
+# m2 across to the latch source
 set y_hop [expr {$y_vlo + 0.55}]
-foreach {name side x bus} [list xm9 right -4.36 $y_x1 xm10 left 4.36 $y_x2] {
+foreach {name side x source} [list xm9 right -4.36 [field xm3 right] xm10 left 4.36 [field xm4 left]] {
     set y [bridge $name $side $x]
     vwire m1 $x $y_hop $y
     via1 $x $y_hop
-    vwire m2 $x $bus $y_hop 0.26
+    via1 $source $y_hop
+    hwire m2 $y_hop $x $source 0.26
 }
-hwire m2 $y_x1 -4.49 [expr {[strip_x 8] + 0.13}] 0.3
-hwire m2 $y_x2 [expr {[strip_x 2] - 0.13}] 4.49 0.3
 
 # ----------------------------------------------------------------------------
 # Channel: m2 tracks, m1 verticals
@@ -326,7 +419,8 @@ hwire m2 $y_x2 [expr {[strip_x 2] - 0.13}] 4.49 0.3
 # CLK lies between OP and ON, which couple to it alike; the CLK track also
 # carries DP and DN at its ends.  Q and QB, which hold during a decision,
 # lie outside.
-set tracks [dict create Q 7.6 OP 8.2 CLK 8.8 ON 9.4 QB 10.0]
+set tracks [dict create Q 7.6 OP 8.2 CLK 8.8 DP 8.8 DN 8.8 ON 9.4 QB 10.0]
+set twins [dict create OP ON ON OP Q QB QB Q]
 
 proc track {name x1 x2} {
     global tracks
@@ -334,22 +428,26 @@ proc track {name x1 x2} {
 }
 
 # DP
-drain xm12 right -6.54 CLK
-drain xm11 right -6.54 CLK
-gate xm21 CLK
-gate xm19 CLK
-track CLK -9.81 -6.54
+drain xm12 right -6.54 DP
+drain xm11 right -6.54 DP
+gate xm21 DP
+gate xm19 DP
+track DP -9.81 -6.54
 
-# CLK
-foreach name {xm9 xm7 xmt xm8 xm10} { gate $name CLK }
+# CLK: the tail switch's gate steps over to the axis, between OP and ON
+foreach name {xm9 xm7 xm8 xm10} { gate $name CLK }
+set y_step [expr {[field xmt pad] + 0.4}]
+vwire m1 [field xmt x] [field xmt pad] $y_step 0.17
+hwire m1 $y_step -0.085 [expr {[field xmt x] + 0.085}] 0.17
+column 0 $y_step CLK
 track CLK -5.45 5.45
 
 # DN
-drain xm14 left 6.54 CLK
-drain xm13 left 6.54 CLK
-gate xm17 CLK
-gate xm15 CLK
-track CLK 6.54 9.81
+drain xm14 left 6.54 DN
+drain xm13 left 6.54 DN
+gate xm17 DN
+gate xm15 DN
+track DN 6.54 9.81
 
 # OP
 gate xm12 OP
@@ -391,32 +489,49 @@ track QB -13.08 11.99
 bridge xm19 left [field xm20 right]
 bridge xm15 right [field xm16 left]
 
-# INPI bus: RREF, CREF and the A gates
-via1 $x_inpi [expr {$y_res - 5.08}]
-hwire m2 $y_inpi $x_inpi [expr {[finger_x 8] + 0.13}] 0.3
+# INPI bus: RREF, CREF and the A gates, level with the top plates' track
+via1 $x_inpi $y_res_lo
+hwire m2 $y_inpi [expr {$x_inpi - 0.15}] [expr {[finger_x 8] + 0.13}] 0.3
 
 # ----------------------------------------------------------------------------
-# CREF: cap_mim_m3_1 22.4 x 22.4 over the rows, bottom plate (m3) on VLO
+# CREF: twenty of the divider's MIM units of 4.83 um, its 5 x 4 array
 # ----------------------------------------------------------------------------
-set x_cap 1.0
-set y_cap 6.0
-place xcref sky130_fd_pr__cap_mim_m3_1 {w 22.4 l 22.4} $x_cap $y_cap
-
-# top plate on m4 to the INPI bus, 1.34 um clear of the capacitor (capm.11)
-set x_stack -12.9
-rect m4 [expr {$x_stack - 0.3}] [expr {$y_inpi - 0.3}] [expr {$x_cap - 11.0}] [expr {$y_inpi + 0.3}]
-rect m3 [expr {$x_stack - 0.3}] [expr {$y_inpi - 0.3}] [expr {$x_stack + 0.3}] [expr {$y_inpi + 0.3}]
-via2 $x_stack $y_inpi
-via3 $x_stack $y_inpi
-
-# bottom plate down to the VLO rail, in the plate's margin right of the
-# capacitor
-set x_plate [expr {$x_cap + 11.3}]
-foreach x [list $x_plate [expr {$x_plate + 0.45}]] {
-    via1 $x $y_vlo
-    via2 $x $y_vlo
+# Columns of four units at a pitch of 7.9 um, top plates joined on m4 in each
+# column and on a track 1.3 um above the array, bottom plates each on one
+# via2 in their right margin, where gl_trim has them, to m2 straps on VLO.
+set high_vias {}
+foreach {k r} {0 0  2 0  4 0  1 1  3 1  1 2  2 2  3 2  0 3  2 3  4 3} { lappend high_vias "$k,$r" }
+set x_spine $x_res_left
+set x_col0  [expr {$x_spine + 0.9 + 3.345}]
+set y_track $y_inpi
+set y_col   [expr {$y_track - 1.3 - 12.86}]
+set pitch_col 7.9
+set pitch_unit 6.43
+set strap_ends {}
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$x_col0 + $pitch_col * $k}]
+    place xcref$k sky130_fd_pr__cap_mim_m3_1 {w 4.83 l 4.83 nx 1 ny 4 bconnect 0 tconnect 1} $x $y_col
+    vwire m4 [expr {$x - 0.73}] [expr {$y_col + 12.64}] [expr {$y_track + 0.25}] 0.52
+    for {set r 0} {$r < 4} {incr r} {
+        set y_plate [expr {$y_col - 12.26 + $pitch_unit * $r}]
+        set y [expr {$y_plate + ("$k,$r" in $high_vias ? 3.9 : 1.3)}]
+        via2 [expr {$x + 2.555}] $y
+        dict set strap_ends $y [expr {$x + 2.555}]
+    }
 }
-rect m1 [expr {$x_plate - 0.18}] [expr {$y_vlo - 0.13}] [expr {$x_plate + 0.63}] [expr {$y_vlo + 0.13}]
+dict for {y x} $strap_ends { hwire m2 $y [expr {$x_spine - 0.4}] [expr {$x + 0.14}] 0.5 }
+
+# top plates to the INPI bus: stack at the foot of RREF's INPI end
+hwire m4 $y_track [expr {$x_col0 - 0.99}] [expr {$x_col0 + 4 * $pitch_col - 0.47}] 0.5
+rect m3 [expr {$x_inpi - 0.3}] [expr {$y_track - 0.3}] [expr {$x_inpi + 0.3}] [expr {$y_track + 0.3}]
+via2 $x_inpi $y_track
+via3 $x_inpi $y_track
+vwire m2 $x_inpi $y_track $y_res_lo 0.3
+
+# VLO spine on m2 up to the left side of RREF's ring
+set y_spine_top [expr {$y_res_foot + 1.0}]
+vwire m2 $x_spine [expr {[tcl::mathfunc::min {*}[dict keys $strap_ends]] - 0.25}] $y_spine_top 0.8
+foreach y [list $y_res_foot [expr {$y_res_foot + 0.6}]] { via1 $x_spine $y }
 
 # ----------------------------------------------------------------------------
 # Wells: deep n-well with its n-tap ring on VHI, p-row n-well, SUB ring
@@ -427,7 +542,7 @@ set p_left [expr {[field xm20 x] - [field xm20 half_x] - 0.265}]
 set p_bottom [expr {$y_vhi - 2 * [field xm11 half_y] - 0.265}]
 set dnw_left   [expr {$x_res - $res_half_x - 0.085 - 0.5 - 1.03}]
 set dnw_right  [expr {$rail_right + 0.5 + 1.03}]
-set dnw_bottom [expr {-$pair_half_y - 0.085 - 0.5 - 1.03}]
+set dnw_bottom [expr {$y_col - 12.86 - 1.0}]
 set dnw_top    [expr {$y_vhi + 0.265 + 1.03 - 0.1}]
 area $dnw_left $dnw_bottom $dnw_right $dnw_top
 sky130::deep_nwell_draw
@@ -451,7 +566,7 @@ ring_strap $x_sub1 $y_sub1 $x_sub2 $y_sub2
 # Ports, in the schematic's order
 # ----------------------------------------------------------------------------
 set y_clk [dict get $tracks CLK]
-pin INP 1 metal1 $x_inp [expr {$y_res - 4.2}]
+pin INP 1 metal1 $x_inp $y_res_lo
 pin INN 2 metal2 0 $y_inn
 pin CLK 3 metal2 -1.8 $y_clk
 pin DP  4 metal2 -8.2 $y_clk

@@ -8,7 +8,8 @@ T {gl_cmp: StrongARM comparator with held output} 0 -1000 0 0 0.4 0.4 {}
 T {CLK low precharges OP, ON, X1 and X2 to VHI; CLK high evaluates. OP falls first when INP > INN.} 0 -950 0 0 0.25 0.25 {}
 T {DP = not OP and DN = not ON return to zero while CLK is low; Q is a NOR latch set by DP and reset by DN.} 0 -920 0 0 0.25 0.25 {}
 T {Q has no reset and holds its last decision; it is valid after the first CLK high.} 0 -890 0 0 0.25 0.25 {}
-T {INP reaches the pair through RREF and CREF, a copy of the trim tap impedance: kickback stays common mode.} 0 -860 0 0 0.25 0.25 {}
+T {INP reaches the pair through RREF1..RREF12 and CREF, a copy of the trim tap impedance: kickback stays common mode.} 0 -860 0 0 0.25 0.25 {}
+T {RREF and CREF are drawn as in gl_trim: the string's units in a row with a dummy at each end, the divider's units in its 5 x 4 array.} 0 -770 0 0 0.25 0.25 {}
 T {The cell sits in its own deep n-well; the p-well junction (CPW) and the substrate diode (XDSUB) are at the level above.} 0 -830 0 0 0.25 0.25 {}
 T {Input pair as drawn: dummy M1A M1A M2A M2A M2B M2B M1B M1B dummy, one finger each, dummies with gate, drain and source on TAIL.} 0 -800 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -660 0 0 {name=p1 lab=INP}
@@ -170,12 +171,56 @@ C {devices/lab_pin.sym} 1480 300 0 0 {name=l90 lab=Q}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l91 lab=VLO}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l92 lab=VLO}
 T {W=0.42 L=0.15 nf=1: NOR latch, minimum} 1540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CREF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CREF model=cap_mim_m3_1 W=4.83 L=4.83 MF=20 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l93 lab=INPI}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l94 lab=VLO}
-T {W=L=22.4 um, 1.00 pF: matches the trim divider on INN, so the kickback is common mode} 2440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RREF model=res_high_po_0p35 L=60 mult=1 spiceprefix=X}
+T {W=L=4.83 um, MF=20: the trim divider's unit, as many as the tap's 11 + 9 (0.99 pF), so the kickback on INP and INN is common mode} 2440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RREF1 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=l95 lab=INP}
-C {devices/lab_pin.sym} 2700 30 0 0 {name=l96 lab=INPI}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=l96 lab=INP1}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l97 lab=VLO}
-T {L=60 um, about 60 kOhm: the tap source resistance, so both inputs settle alike after a kick} 2740 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 100 0 0 {name=RREF2 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 70 0 0 {name=l116 lab=INP1}
+C {devices/lab_pin.sym} 2700 130 0 0 {name=l117 lab=INP2}
+C {devices/lab_pin.sym} 2680 100 0 0 {name=l118 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 200 0 0 {name=RREF3 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 170 0 0 {name=l119 lab=INP2}
+C {devices/lab_pin.sym} 2700 230 0 0 {name=l120 lab=INP3}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l121 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 300 0 0 {name=RREF4 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 270 0 0 {name=l122 lab=INP3}
+C {devices/lab_pin.sym} 2700 330 0 0 {name=l123 lab=INP4}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l124 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 400 0 0 {name=RREF5 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 370 0 0 {name=l125 lab=INP4}
+C {devices/lab_pin.sym} 2700 430 0 0 {name=l126 lab=INP5}
+C {devices/lab_pin.sym} 2680 400 0 0 {name=l127 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 500 0 0 {name=RREF6 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 470 0 0 {name=l128 lab=INP5}
+C {devices/lab_pin.sym} 2700 530 0 0 {name=l129 lab=INP6}
+C {devices/lab_pin.sym} 2680 500 0 0 {name=l130 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 600 0 0 {name=RREF7 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 570 0 0 {name=l131 lab=INP6}
+C {devices/lab_pin.sym} 2700 630 0 0 {name=l132 lab=INP7}
+C {devices/lab_pin.sym} 2680 600 0 0 {name=l133 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 700 0 0 {name=RREF8 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 670 0 0 {name=l134 lab=INP7}
+C {devices/lab_pin.sym} 2700 730 0 0 {name=l135 lab=INP8}
+C {devices/lab_pin.sym} 2680 700 0 0 {name=l136 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 800 0 0 {name=RREF9 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 770 0 0 {name=l137 lab=INP8}
+C {devices/lab_pin.sym} 2700 830 0 0 {name=l138 lab=INP9}
+C {devices/lab_pin.sym} 2680 800 0 0 {name=l139 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 900 0 0 {name=RREF10 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 870 0 0 {name=l140 lab=INP9}
+C {devices/lab_pin.sym} 2700 930 0 0 {name=l141 lab=INP10}
+C {devices/lab_pin.sym} 2680 900 0 0 {name=l142 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1000 0 0 {name=RREF11 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 970 0 0 {name=l143 lab=INP10}
+C {devices/lab_pin.sym} 2700 1030 0 0 {name=l144 lab=INP11}
+C {devices/lab_pin.sym} 2680 1000 0 0 {name=l145 lab=VLO}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1100 0 0 {name=RREF12 model=res_high_po_0p35 L=5 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 1070 0 0 {name=l146 lab=INP11}
+C {devices/lab_pin.sym} 2700 1130 0 0 {name=l147 lab=INPI}
+C {devices/lab_pin.sym} 2680 1100 0 0 {name=l148 lab=VLO}
+T {L=5 um: the trim string's unit, 12 in series (60 um, about 66 kOhm), the tap's source resistance, so both inputs settle alike after a kick} 2740 40 0 0 0.2 0.2 {}
