@@ -109,7 +109,9 @@ signoff: build
 
 # Every crossing of process, passives, supply and temperature, outside CI
 crossings: build
+	git rev-parse --short HEAD > $(BUILD)/crossings.commit
 	signoff run sweep/crossings.toml -j $(JOBS) || true
+	mv $(BUILD)/crossings.commit $(BUILD)/signoff/crossings/commit
 	$(PYTHON) tools/crossing_table.py sweep/crossings.toml build/signoff/crossings > $(BUILD)/crossings.md
 	mv $(BUILD)/crossings.md doc/crossings.md
 

@@ -33,6 +33,7 @@ def run(tmp_path, values):
     config.write_text(CONFIG)
     (tmp_path / "out" / "spec").mkdir(parents=True)
     (tmp_path / "out" / "spec" / "values.csv").write_text(values)
+    (tmp_path / "out" / "commit").write_text("abc1234\n")
     return subprocess.run([sys.executable, TOOL, str(config), str(tmp_path / "out")],
                           capture_output=True, text=True)
 
@@ -51,6 +52,7 @@ def test_marks_misses_and_missing_figures(tmp_path):
     assert "- l1_min at ss_a: 1.31 V" in lines
     assert "- cmp_delay at ff_b: 3.2 ns" in lines
     assert "- cmp_delay at sf_c: no figure" in lines
+    assert "on commit abc1234" in result.stdout
 
 
 def test_all_met(tmp_path):
