@@ -24,7 +24,7 @@ DECK = """* trim: rail thresholds in trim mode
 .include {netlist}
 
 *--- options
-.options method=gear
+.options method=gear klu
 
 *--- sources: forced layers through 10 ohm
 VSS vss 0 0
@@ -65,8 +65,13 @@ CO2 cmp2 vss 5f
 CO3 cmp3 vss 5f
 
 *--- initial latch states
+* Every latch starts each step in a set state: the clock shifters low, and
+* every comparator's held output and decision shifter at "not below".  Left
+* free, the operating point put them where the solver happened to land, and
+* a decision near the threshold followed that (doc/failures/block-runtime.md).
 .ic v(xck2.lq)=1.5 v(xck2.lqb)=3.0 v(xck3.lq)=3.0 v(xck3.lqb)=4.5
 + v(xd2.lq)=0 v(xd2.lqb)=1.5 v(xd3.lq)=0 v(xd3.lqb)=1.5
++ v(cmp1)=0 v(xc1.qb)=1.4 v(q2)=1.5 v(xc2.qb)=2.9 v(q3)=3.0 v(xc3.qb)=4.4
 
 *--- probes
 .save v(vl) v(cmp1) v(cmp2) v(cmp3)
@@ -148,25 +153,23 @@ class Bench:
         raise RuntimeError('no result from ngspice')
 
 
-def layers_for(rail, voltage, supply):
-    rest = (supply - voltage) / 2
-    layers = [rest, rest, rest]
-    layers[rail - 1] = voltage
-    return layers
+def search_codes(bench):
+    """Each rail's smallest code whose threshold is above TARGET - LSB/2.
 
-
-def search_code(bench, rail, codes):
-    """Smallest code whose threshold is above TARGET - LSB/2."""
-    low, high = 0, 15
-    layers = layers_for(rail, TARGET - LSB / 2, TRIM_VDD)
-    while low < high:
-        middle = (low + high) // 2
-        trial = list(codes)
-        trial[rail - 1] = middle
-        if bench.decide(layers, trial, TRIM_TEMP)[rail - 1]:
-            high = middle
-        else:
-            low = middle + 1
+    The three rails are searched together, every layer forced to that level:
+    each rail's string and comparator see only their own layer."""
+    low, high = [0] * 3, [15] * 3
+    layers = [TARGET - LSB / 2] * 3
+    while any(l < h for l, h in zip(low, high)):
+        middle = [(l + h) // 2 for l, h in zip(low, high)]
+        trips = bench.decide(layers, middle, TRIM_TEMP)
+        for rail in range(3):
+            if low[rail] >= high[rail]:
+                continue
+            if trips[rail]:
+                high[rail] = middle[rail]
+            else:
+                low[rail] = middle[rail] + 1
     return low
 
 
@@ -214,15 +217,11 @@ def main():
         bench = Bench(session)
         if shift:
             # range case: the search and the result, both at the trim condition
-            trimmed = [MID_CODE] * 3
-            for rail in (1, 2, 3):
-                trimmed[rail - 1] = search_code(bench, rail, trimmed)
+            trimmed = search_codes(bench)
             at_trim = thresholds(bench, trimmed, TRIM_TEMP)
         else:
             before = thresholds(bench, [MID_CODE] * 3, temp)
-            trimmed = [MID_CODE] * 3
-            for rail in (1, 2, 3):
-                trimmed[rail - 1] = search_code(bench, rail, trimmed)
+            trimmed = search_codes(bench)
             after = thresholds(bench, trimmed, temp)
     finally:
         session.close()

@@ -115,9 +115,8 @@ class ModelBench:
 @pytest.mark.parametrize("base", [[1.3702, 1.3551, 1.3855], [1.3855, 1.3551, 1.3702]])
 def test_trim_search_picks_the_centred_code(base):
     bench = ModelBench(base)
-    codes = [7, 7, 7]
-    for rail in (1, 2, 3):
-        codes[rail - 1] = trim.search_code(bench, rail, codes)
+    codes = trim.search_codes(bench)
+    assert bench.count == 4
     for rail, code in enumerate(codes):
         threshold = base[rail] + trim.LSB * code
         assert abs(threshold - trim.TARGET) <= trim.LSB / 2 + 1e-9
