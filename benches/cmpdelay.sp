@@ -9,7 +9,7 @@
 * before the clock runs.
 
 *--- options
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 *--- parameters
 .param vlayer = 1.32
@@ -55,7 +55,7 @@ set belowv = $&below
 
 * INP above the tap: DP pulses
 alter vinp dc=$abovev
-tran 5p 40n
+tran 10p 40n
 let clkr = v(clk) - v(vl)
 let dpr = v(dp) - v(vl)
 let dnr = v(dn) - v(vl)
@@ -86,7 +86,7 @@ set ivdd1v = $&ivdd1
 
 * INP below the tap: DN pulses
 alter vinp dc=$belowv
-tran 5p 40n
+tran 10p 40n
 let clkr = v(clk) - v(vl)
 let dpr = v(dp) - v(vl)
 let dnr = v(dn) - v(vl)

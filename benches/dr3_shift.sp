@@ -4,7 +4,7 @@
 *==============================================================================
 
 *--- options
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 *--- parameters
 .param vl0  = {vdd/3}
@@ -49,7 +49,8 @@ CCKB clk2b vl 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 850n
+* steps up to 1 ns: the print step alone would cap them at 50 ps
+tran 50p 850n 0 1n
 wrdata dr3.dat v(clk) v(vl) v(vh) v(q2) v(cmp2)
 .endc
 .end

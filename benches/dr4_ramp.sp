@@ -4,7 +4,7 @@
 *==============================================================================
 
 *--- options
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 *--- parameters
 .param vref = 0.75

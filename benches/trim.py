@@ -7,7 +7,6 @@ import subprocess
 import sys
 
 TRIM_TEMP = 27.0
-TRIM_VDD = 4.5
 TARGET = 1.40
 LSB = 0.004
 MID_CODE = 7
@@ -157,7 +156,9 @@ def search_codes(bench):
     """Each rail's smallest code whose threshold is above TARGET - LSB/2.
 
     The three rails are searched together, every layer forced to that level:
-    each rail's string and comparator see only their own layer."""
+    each rail's string and comparator see only their own layer.  Two samples
+    at tt (seed 3) gave the same codes and thresholds as a rail-by-rail search
+    with the other two layers sharing the rest of a 4.5 V input."""
     low, high = [0] * 3, [15] * 3
     layers = [TARGET - LSB / 2] * 3
     while any(l < h for l, h in zip(low, high)):

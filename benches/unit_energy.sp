@@ -8,7 +8,7 @@
 .include $ROOT/benches/unit_stage.inc
 
 * ---- options
-.option method=gear
+.option method=gear klu bypass=1
 
 * ---- parameters
 .param v1 = {vdd/3} v2 = {vdd/3} v3 = {vdd/3}
@@ -29,7 +29,7 @@ vrst rst_raw 0 pwl(0 0 1n 0 1.1n 1)
 .save v(xunit.xa2.gn) v(xunit.xa2.gp) v(xunit.xb2.gn) v(xunit.xb2.gp)
 
 * ---- control
-.tran 10p 210n
+.tran 20p 210n
 .control
 set wr_singlescale
 set wr_vecnames
