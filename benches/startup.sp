@@ -29,10 +29,10 @@ bpor_out rst_raw 0 v = 0.5 * (1 + tanh((v(por_rc, vss) - 0.5) / 0.01))
 .ic v(vin)=0 v(vh)=0 v(vl)=0
 
 * ---- control
-* The sparse solver, not KLU: from an all-zero start KLU keeps a pivot order
-* that needs 7 Newton iterations a point against 4.6, and ran past an hour at
-* the slow corners.
-.option reltol=2e-3
+* KLU with a pivot threshold of 0.1: from the all-zero start KLU's default
+* pivot order needs 7 Newton iterations a point, and the sparse solver takes
+* 2.7 times as long (doc/failures/macro-runtime.md).
+.option klu reltol=2e-3 pivrel=0.1
 .tran 0.5n 2.7u
 .control
 set wr_singlescale
