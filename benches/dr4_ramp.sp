@@ -66,7 +66,7 @@ CQD qd vss 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 2.02u
+tran 50p 2.02u 0 1n
 wrdata dr4.dat v(clk) v(vha) v(tapa) v(qa) v(xca.inpi) v(vhb) v(tapb) v(qb) v(xcb.inpi) v(vhc) v(tapc) v(qc) v(xcc.inpi) v(vhd) v(tapd) v(qd) v(xcd.inpi)
 .endc
 .end

@@ -4,6 +4,8 @@
 .include $ROOT/benches/load1_stimulus.inc
 
 * ---- control
-.option klu reltol=2e-3
+* bypass: devices whose terminals did not move keep their last evaluation,
+* 15 to 18 % faster (doc/failures/macro-runtime.md)
+.option klu reltol=2e-3 bypass=1
 .tran 0.5n 1.2u
 .end

@@ -21,7 +21,9 @@ iload1 vl vss 1m
 .save v(vss) v(vl) v(vh) v(vin) v(vsrc)
 
 * ---- control
-.option klu reltol=2e-3
+* bypass: devices whose terminals did not move keep their last evaluation,
+* 15 to 18 % faster (doc/failures/macro-runtime.md)
+.option klu reltol=2e-3 bypass=1
 .tran 0.5n 2u
 .control
 set wr_singlescale

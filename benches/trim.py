@@ -10,10 +10,17 @@ TRIM_TEMP = 27.0
 TARGET = 1.40
 LSB = 0.004
 MID_CODE = 7
+# the threshold search starts in the narrow window and falls back to the wide
+# one for a rail outside it (each window's end checks cost two steps)
+NARROW = (1.38, 1.42)
 WINDOW = (1.32, 1.48)
 RESOLUTION = 0.3e-3
 PERIOD = 10e-9
 STOP = 9e-9
+# largest time step of the threshold bisection (the code search keeps the
+# 50 ps print step): a threshold moves by one or two bisection steps, 0.16 to
+# 0.3 mV, against the finer step (doc/failures/macro-runtime.md)
+COARSE = '0 1n'
 
 # range case: the input pair's offset, sigma of a W.L = 6 um2 lvt pair (gl_cmp)
 PAIR_SIGMA = 3.0e-3
@@ -117,7 +124,7 @@ class Bench:
         self.session = session
         self.unsettled = 0
 
-    def decide(self, layers, codes, temp):
+    def decide(self, layers, codes, temp, largest_step=''):
         """Return each rail's CMP (True: layer below its threshold)."""
         # the tester's clock swings with layer 1
         commands = ['option temp=%g' % temp,
@@ -129,7 +136,7 @@ class Bench:
             for bit in range(4):
                 high = (codes[rail - 1] >> bit) & 1
                 commands.append('alter vt%d_%d dc=%.6f' % (rail, bit, level if high else 0.0))
-        commands += ['tran 50p %.4gn' % (STOP * 1e9),
+        commands += ['tran 50p %.4gn %s' % (STOP * 1e9, largest_step),
                      'let n = length(v(vl)) - 1',
                      'let r1 = v(cmp1)[n] / v(vl)[n]',
                      'let r2 = v(cmp2)[n] / v(vl)[n]',
@@ -175,15 +182,20 @@ def search_codes(bench):
 
 
 def thresholds(bench, codes, temp):
-    """Layer voltage where each rail's comparator starts to trip, all rails at once."""
-    low, high = [WINDOW[0]] * 3, [WINDOW[1]] * 3
-    if not all(bench.decide(low, codes, temp)):
-        raise RuntimeError('a rail does not trip at %.3f V' % WINDOW[0])
-    if any(bench.decide(high, codes, temp)):
-        raise RuntimeError('a rail trips at %.3f V' % WINDOW[1])
+    """Layer voltage where each rail's comparator starts to trip, all rails at once.
+
+    The narrow window is tried first; if any rail's threshold lies outside it,
+    the search starts again in the wide one.  Both end with the same
+    resolution."""
+    for window in (NARROW, WINDOW):
+        low, high = [window[0]] * 3, [window[1]] * 3
+        if all(bench.decide(low, codes, temp, COARSE)) and not any(bench.decide(high, codes, temp, COARSE)):
+            break
+    else:
+        raise RuntimeError('a rail does not trip at %.3f V or trips at %.3f V' % WINDOW)
     while high[0] - low[0] > RESOLUTION:
         middle = [(l + h) / 2 for l, h in zip(low, high)]
-        trips = bench.decide(middle, codes, temp)
+        trips = bench.decide(middle, codes, temp, COARSE)
         for rail in range(3):
             if trips[rail]:
                 low[rail] = middle[rail]

@@ -106,7 +106,7 @@ class ModelBench:
         self.base = base
         self.count = 0
 
-    def decide(self, layers, codes, temp):
+    def decide(self, layers, codes, temp, largest_step=''):
         self.count += 1
         return [layer < base + trim.LSB * code
                 for layer, base, code in zip(layers, self.base, codes)]
@@ -127,6 +127,19 @@ def test_trim_bisection_finds_each_threshold():
     found = trim.thresholds(bench, [7, 0, 1], 27.0)
     for value, expected in zip(found, [1.3982, 1.3980, 1.4291]):
         assert value == pytest.approx(expected, abs=trim.RESOLUTION)
+
+
+def test_trim_bisection_narrow_window_then_wide():
+    # every threshold inside the narrow window: its two end checks and 8 halvings
+    inside = ModelBench([1.3702, 1.3980, 1.3851])
+    found = trim.thresholds(inside, [7, 0, 1], 27.0)
+    assert inside.count == 2 + 8
+    for value, expected in zip(found, [1.3982, 1.3980, 1.3891]):
+        assert value == pytest.approx(expected, abs=trim.RESOLUTION)
+    # one rail outside it: the wide window's end checks and 10 halvings follow
+    outside = ModelBench([1.3702, 1.3980, 1.4251])
+    trim.thresholds(outside, [7, 0, 1], 27.0)
+    assert outside.count == 2 + 2 + 10
 
 
 def test_trim_fails_when_a_rail_never_trips():
