@@ -1,52 +1,221 @@
-Design review: second reading of the plan
-=========================================
+Design review
+=============
 
-The three cases below came from a second reading of the plan and the
-specification, before anything was simulated.  Each held for the plan.  The
-first review's findings, DR1 to DR7, and their runs are in
-``docs/review.md``; the figures here come from the same sign-off run named
-there.
+The macro's plan was reviewed before any circuit existed (DR1 to DR7), read
+again against the specification before the first simulation (R2-1 to
+R2-3), and the first landed circuit was reviewed by running it outside the
+locked corners (R3-1).  The crossing sweep that R3-1 asked for is entry X-1.
+The sign-off of the drawn core on commit 9d5e400 found two more (C-1 and
+C-2), which are open.
+Each entry gives the failing case, its severity, the fix or the reason for
+none, and the run or test that covers it with what that run showed.
+
+Unless an entry says otherwise, transistor figures come from ``signoff run
+signoff/glass_ladder.toml`` as ``.ci/run`` ran it on a clean clone of commit
+9d5e400, at the five locked corners, with the drawn core (``gl_cmp``,
+``gl_trim``, ``gl_ls``) simulated from its C-only extraction and every other
+block from its schematic; logic figures come from ``make logic-test`` on the
+same commit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 8 30 30 26
+   :widths: 6 7 27 30 30
 
    * - case
      - severity
-     - what could go wrong
-     - fix, and the run that shows it
+     - failing case
+     - fix, and the run or test that covers it
      - result
+   * - DR1
+     - high
+     - Round robin alone gives a quarter of the ladder's conductance: layer
+       1 reaches about 1.30 V at tt and 1.12 V at ss, 4.3 V.
+     - Proactive group from the first circuit, K_up = 4, K_down = 8, round
+       robin skips the group (K_up was 2 at first, see
+       ``doc/failures/ripple-limit-cycle.md``).  ``make logic-test``; load1 at
+       every corner, whose post script logs toggles a cycle and group size.
+     - The group fills from 0 to 4 units in 16 cycles (156.4 ns) after
+       the first trip, limit 4 K_up = 16 cycles.  load1 at tt: 2.31 toggles
+       a cycle with a group of 2 units, layer 1 at least 1.396 V.  At ss_cold
+       and ss_hot the group stays full (4 toggles a cycle), and layer 1 stays
+       above 1.367 V at every corner.
+   * - DR2
+     - high
+     - Efficiency at 4.3 V is set by the saturated switching rate; 4 pJ a
+       unit toggle gives about 41 %.
+     - An all-in unit toggle budget of 2.6 pJ, switches sized from C.
+       unit_energy at tt, ss_cold, ss_hot and ff_hot (row
+       ``unit_toggle_energy``), the unit driven from a kit flip-flop as in
+       the controller; load1 efficiency at every corner.
+     - Missed: 3.18 pJ at tt, 2.87 pJ (ss_cold), 2.92 pJ (ss_hot) and
+       3.53 pJ (ff_hot) against 2.6 pJ, after three recorded attempts
+       (``doc/failures/unit-energy.md``; on ``signoff/pending``).  The
+       efficiency that the budget serves is met: 49.5 % at worst (ss_hot)
+       against 45 %.
+   * - DR3
+     - high
+     - Return-to-zero comparator outputs through an edge-coupled latch read
+       inverted.
+     - gl_ls acts on rising edges only (S sets, R resets); CMP levels are
+       held and registered on layer 1 at CLK falling.  dr3_shift at every
+       corner (row ``held_level``).
+     - 0 mismatches in 82 sampling instants at tt, ss_hot, ff_cold and
+       ff_hot; 1 at ss_cold (59 trips), where a decision 2 mV above the
+       threshold set the comparator's latch for a cycle that the down
+       shifter did not pass on (``doc/failures/held-level-ss-cold.md``;
+       on ``signoff/pending``).
+   * - DR4
+     - high
+     - The string tap lags the layer, so the loop trips 13-40 mV below the
+       DC threshold.
+     - Compensated divider on the selected tap, lvt selector.  dr4_ramp at
+       every corner (row ``ramp_trip``): layers held 1.2 us, ramped at -0.7,
+       -0.1 and +0.7 V/us, each trip judged against the DC threshold that a
+       -0.03 V/us ramp of the same circuit gives
+       (``doc/failures/ramp-trip-settling.md``).
+     - At most 0.40 mV beyond one sample of travel over the five corners
+       (ff_hot), against 3 mV; the comparator's offset in the bench 0.13
+       to 0.74 mV.
+   * - DR5
+     - high
+     - Reset or a stopped clock opens the ladder under load.
+     - RST_N low makes every unit toggle every cycle; only EN low opens the
+       switches.  reset at every corner (rows ``reset_peak``,
+       ``reset_recover``, ``reset_release_min``).
+     - Highest layer 1.692 V (ff_hot) against 1.95 V; every layer is back
+       above 1.32 V at release (``rst_settle_us`` 0) at every corner.  The stopped-clock case is not simulated: clock-loss
+       protection is later work, and CLK must run under load.
+   * - DR6
+     - medium
+     - The trim could not reach +/-15 mV.
+     - Input pair W.L of 6 um2 in common centroid, identical string units in
+       one row with end dummies, LSB 4 mV with the threshold between codes 7
+       and 8, a centred search.  trim at every corner with 20 mismatch
+       samples (rows ``trim_threshold``, ``trim_before``); the range case with
+       every input pair 4 sigma off either way at tt, ss_cold and ff_hot
+       (rows ``trim_range_up``, ``trim_range_down``); the string's LSB on the
+       drawn cell (``signoff/gl_trim.toml``).
+     - After trim 1.3973 to 1.4032 V over the 100 samples (ff_hot at both
+       ends), against 1.385 to 1.415 V; before trim 1.3779 to 1.4226 V.
+       With every input pair 4 sigma off, the search takes codes 13 and 2
+       and lands within 0.06 LSB at tt, ss_cold and ff_hot.  The drawn
+       string's steps are 3.915 to 4.248 mV at the layer.
+   * - DR7
+     - medium
+     - The simulation time was guessed ten times too low.
+     - Measure a short run first, keep a run table (README), find the time
+       in the decks (``doc/failures/macro-runtime.md``,
+       ``doc/failures/block-runtime.md``); ``.ci/run`` prints each
+       configuration's wall time and run table.
+     - Open.  ``.ci/run`` took 98 min, ``signoff run`` of the macro 97 min
+       on 8 cores and 757 one-core minutes, against 40 min and 280; three
+       attempts are recorded, and the item is on ``signoff/pending`` as
+       ``runtime``.
    * - R2-1
      - high
      - Only layer 1 is ever loaded before release.  An upset in the layer-3
        down shifter could hold CMP3 at 0; with 1 mA on layer 3 alone the
-       layer would fall through 1.32 V in about 270 ns while every row
-       still passed.
+       layer would fall through 1.32 V in about 270 ns while every row still
+       passed.
      - Bench ``alone``: 1 mA on layer 2 alone for 0.8 us, then on layer 3
-       alone for 0.8 us, at every corner.  Rows ``l2_alone_min`` and
-       ``l3_alone_min`` of ``signoff/glass_ladder.toml`` fail below 1.32 V.
-     - Fixed.  Layer 2 stays at or above 1.383 V (tt) and layer 3 at or
-       above 1.372 V (ss_hot) over the five corners.
+       alone for 0.8 us, at every corner (rows ``l2_alone_min``,
+       ``l3_alone_min``).
+     - Layer 2 alone at least 1.390 V (ff_cold), layer 3 alone at least
+       1.371 V (ss_hot).
    * - R2-2
      - high
      - The plan gave the proactive group no reset value.  Cleared by reset,
-       it leaves only the round-robin unit toggling when RST_N rises under
-       1 mA at 4.3 V, and layer 1 sinks to about 1.31 V over eight cycles.
+       it leaves only the round-robin unit toggling when RST_N rises under 1
+       mA at 4.3 V, and layer 1 sinks to about 1.31 V over eight cycles.
      - RST_N low sets the group to all four units (``rtl/gl_ctrl.sv``);
        quiet runs shrink it.  Bench ``reset`` releases RST_N with 1 mA
-       already on layer 1; row ``reset_release_min``.  The reference model
-       in ``tb/gl_ctrl_tb.sv`` starts the group at four units after reset,
-       and the bench compares the logic with it every cycle.
-     - Fixed.  Layer 1 after release stays at or above 1.354 V (ss_cold,
-       4.3 V) and 1.366 V (ss_hot, 4.3 V).
+       already on layer 1 (row ``reset_release_min``); the reference model in
+       ``tb/gl_ctrl_tb.sv`` starts the group at four units after reset, and
+       the logic bench compares the logic with it every cycle.
+     - Layer 1 at least 1.367 V after release (ss_hot), 1.394 V at tt.
    * - R2-3
      - medium
      - The 3 ns comparator delay is bound to the extracted core, but the
-       plan judges it on the schematic in the macro's configuration, and no
-       configuration gates the core's DRC and LVS.
-     - The drawn core gets its own configuration of kind ``analog`` with
-       DRC, LVS and ``cmp_delay`` at every corner, and ``cmpdelay`` then
-       simulates the extracted ``gl_cmp``.
-     - Not built yet: the core is not drawn.  It stands on
-       ``signoff/pending`` as ``core_drawn``.  On the schematic ``cmpdelay``
-       reads 0.71 to 1.27 ns.
+       plan judged it on the schematic, and no configuration gated the
+       core's DRC and LVS.
+     - The core is drawn in Magic Tcl (``layout/``); ``signoff/gl_cmp.toml``,
+       ``gl_trim.toml`` and ``gl_ls.toml`` hold DRC in both decks, LVS,
+       C-only extraction and a row on each block alone at the five corners
+       and the crossings of R3-1; the macro's configuration simulates the
+       extracted cells in every bench, and ``cmpdelay`` runs the extracted
+       string selecting its tap into the extracted comparator, with the
+       extracted shifter as its load.
+     - The three cells pass DRC in both decks and LVS, at 2166, 5977 and
+       677 um2.  cmp_delay on the extracted core 1.04 ns (ff_hot) to
+       2.03 ns (ss_cold) against 3 ns; the comparator alone 1.16 to 2.32 ns,
+       the shifter from kit inverters 0.22 to 0.45 ns.
+   * - R3-1
+     - fatal
+     - Outside the locked corners the ladder failed at slow transistors:
+       load1 at ss with res and cap low, 4.5 V, 27 C regulated until the
+       first trip, then layer 1 fell below 0 V while layers 2 and 3 rose
+       past 2.3 V; at ss_cold with a 4.7 V input layer 1 reached 1.316 V
+       with 146 mV of ripple.  The shifters lost their edges: their set
+       devices rested at VLO, and at ss and -20 C the lvt device needs
+       nearly all of the 0.7 V pulse.  The old shifter bench drove ideal
+       edges at equal layers and passed.
+     - The shifter's coupled nodes rest one lvt threshold above VLO, at a
+       bias from a diode-connected copy of the set device
+       (``doc/failures/shifter-missed-edges.md``).  Block bench
+       ``unit_chain``: the real drive chain (kit flip-flop, gl_phase, three
+       shifters a line, one ladder unit), 20 mismatch samples at ss_cold,
+       ff_hot and ss with low passives at -20 C, at equal layers with a
+       5 V/us common-mode slew and with layer 1 at 1.2 V under high layers 2
+       and 3 (rows ``chain_*``).  1.2 us of the load1 stimulus at ss with low
+       passives at 27 and -20 C and 4.5 V, and at ss_cold with 4.5 and 4.7 V
+       (rows ``l1_min_slow_low_rc``,
+       ``l1_ripple_slow_low_rc``, ``l1_min_slow_cold_high_vin``,
+       ``l1_ripple_slow_cold_high_vin``).
+     - No edge lost or added in any of the 60 samples (ss_cold, ff_hot,
+       and ss with low passives at -20 C); shifter delay at most 0.41 ns
+       against 0.6 ns; dead time at least 6.3 times the worst skew against
+       3; no switch overlap.  load1 at the crossings: layer 1 at least
+       1.387 V and ripple at most 21.6 mV (ss_cold at 4.5 V), against 1.32 V
+       and 60 mV.  At 4.5 V with ss and low passives the old shifter gave
+       -0.34 V; the new one 1.392 V at 27 C and -20 C.
+   * - X-1
+     - high
+     - The locked corners do not reach every crossing of process, passives,
+       supply and temperature that the specification's ranges allow.
+     - ``make crossings`` (``sweep/crossings.toml``, outside CI): each block's
+       shortest bench and 1.2 us of the load1 stimulus at ss and ff, 4.3
+       and 4.7 V, -20, 27 and 100 C, passives low and high, and sf and fs at
+       both temperatures for the comparator, shifter and phase generator;
+       the table is ``doc/crossings.md``.
+     - Every row holds at all 28 crossings (``make crossings`` on commit
+       8a00079, figures from the schematics with the core extracted): layer
+       1 at least 1.367 V (ss, 4.3 V, 100 C, low passives) and its ripple at
+       most 43.4 mV (ff, 4.7 V, 100 C, high passives) over the 24 crossings
+       of ss and ff, no shifter edge lost or added, shifter delay at most
+       0.34 ns, dead time at least 12.1 times the worst skew, no switch
+       overlap, and the comparator's delay at most 2.45 ns.  The comparator
+       was redrawn after the sweep (commit 39c5d9d); ``signoff sim
+       sweep/crossings.toml gl_cmp_delay`` on that commit gave 1.16 to
+       2.32 ns over the same 28 crossings (worst ss, 4.3 V, -20 C, high
+       passives).  Nothing failed outside the locked corners but R3-1, whose
+       cases stand as rows.
+   * - C-1
+     - fatal
+     - The macro does not start at ss_cold (4.3 V, -20 C, res and cap
+       high): layer 1 ends the input ramp at 1.14 V, the layer-1 clock
+       buffer stops swinging below about 1.09 V, the controller stops, and
+       layer 1 sinks to 0.93 V.  It started there on commit a136c63.
+     - Not fixed (``doc/failures/startup-ss-cold.md``).  startup at every
+       corner (rows ``startup_settle``, ``startup_peak``), on
+       ``signoff/pending``.
+     - No value at ss_cold; 0 us and a peak of 1.60 to 1.64 V at the other
+       four corners.
+   * - C-2
+     - low
+     - With 2 mV of overdrive at ss_cold, the comparator's own output
+       latch flips one cycle after the down shifter that the controller
+       reads.
+     - Not fixed (``doc/failures/held-level-ss-cold.md``).  dr3_shift at
+       every corner (row ``held_level``), on ``signoff/pending``.
+     - 1 mismatch in 82 sampling instants at ss_cold, none at the other
+       corners; the controller's level followed the input.

@@ -23,32 +23,41 @@ cycle, and each trip gives one more unit a toggle (hybrid single-bound control).
 ## 1. Results
 
 The table below gives the figures of the specification's rows at the typical
-corner (tt: 4.5 V, 27 C) and the worst of the five corners, all from
-transistor-level simulation of the schematics.  They were printed by `.ci/run`
-(`signoff run signoff/glass_ladder.toml`) on a clean clone of commit a136c63;
-every run writes its figures to `build/signoff/glass_ladder/spec/values.csv`.
+corner (tt: 4.5 V, 27 C) and the worst of the five corners.  They were printed
+by `.ci/run` (`signoff run signoff/glass_ladder.toml`) on a clean clone of
+commit 9d5e400, from transistor-level simulation of the whole macro with
+the drawn core (gl_cmp, gl_trim, gl_ls) taken from its C-only extraction and
+every other block from its schematic; every run writes its figures to
+`build/signoff/glass_ladder/spec/values.csv`.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.391 V | 1.353 V (ss_cold) | met |
-| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 27.3 mV | 34.1 mV (ff_cold) | met |
-| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 58.2 % | 51.5 % (ss_hot) | met |
-| trim_threshold after trim, 20 samples (trim) | 1.385 to 1.415 V | 1.3979 to 1.4020 V | 1.3963 V (ff_hot) | met |
-| trim_before, reported (trim) | none | 1.3835 to 1.4154 V | 1.3802 to 1.4163 V (ff_hot) | reported |
-| cmp_delay at 10 mV, layer at 1.32 V (cmpdelay) | ≤ 3 ns | 0.93 ns | 1.27 ns (ss_cold) | met on the schematic |
-| startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | 0 µs at every corner | met |
-| startup_peak (startup) | ≤ 1.95 V | 1.562 V | 1.640 V (ff_hot) | met |
-| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 139 µW | tt only | met |
+| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.396 V | 1.367 V (ss_hot) | met |
+| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 9.2 mV | 41.8 mV (ff_hot) | met |
+| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 58.5 % | 49.5 % (ss_hot) | met |
+| trim_threshold after trim, 20 samples (trim) | 1.385 to 1.415 V | 1.3981 to 1.4021 V | 1.3973 and 1.4032 V (ff_hot) | met |
+| trim_before, reported (trim) | none | 1.3795 to 1.4224 V | 1.3779 to 1.4226 V (ff_hot) | reported |
+| cmp_delay at 10 mV, layer at 1.32 V (cmpdelay, extracted core) | ≤ 3 ns | 1.42 ns | 2.03 ns (ss_cold) | met |
+| startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | 0 µs at four corners; no value at ss_cold (layer 1 at 0.93 V at the end) | missed at ss_cold, open |
+| startup_peak (startup) | ≤ 1.95 V | 1.607 V | 1.641 V (ff_hot); no value at ss_cold | missed at ss_cold, open |
+| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 178 µW | tt only | met |
 | model_agreement (model) | ≤ 20 mV | not built | | open |
 
-The stretch row of 30 mV ripple is missed at ff_cold (34.1 mV) and met at the
+The macro does not start at ss_cold: the layer-1 logic stops when layer 1
+sags below about 1.09 V after the input ramp, so layer 1 ends at 0.93 V
+(`doc/failures/startup-ss-cold.md`).  Both startup rows stand open on
+`signoff/pending` until that is fixed.  The stretch row of 30 mV ripple is missed at ff_hot (41.8 mV) and met at the
 other corners.  The controller power at balanced loads splits into 57 µW of
-logic and clock buffers, 42 µW of comparators, 28 µW of strings and 11 µW of
-shifters; the phase generators are idle because no unit toggles.  At tt
-layer 1 sees 2.51 unit toggles a cycle with a mean proactive group of 2.2
-units.  The project's own rows (each loaded layer alone, RST_N released under
-load, the held comparator level, the ramp trip and the unit toggle energy)
-are in `docs/review.md` and `doc/design_review.rst`.
+logic and clock buffers, 53 µW of comparators, 40 µW of shifters (their bias
+included) and 28 µW of strings; the phase generators are idle because no unit
+toggles.  At tt layer 1 sees 2.31 unit toggles a cycle with a proactive group
+of 2 units.  At tt the loop has more than one limit cycle (section 10): the
+same stimulus with other time steps gave 21 mV of ripple in place of 9 mV.
+The project's own rows (each loaded layer alone, RST_N released under load,
+the held comparator level, the ramp trip, the unit toggle energy, the drive
+chain of the shifters with mismatch, the trim range and the crossings of
+finding R3-1) are given with their figures in the review table,
+`doc/design_review.rst`.
 
 Rows not met at some corner, and every part of the specification not built yet,
 are listed with their figures in `signoff/pending`, which CI prints.
@@ -59,6 +68,13 @@ The main job builds the leaf netlists and the controller, then signs the macro
 off at every corner:
 
     make build && signoff run signoff/glass_ladder.toml
+
+`make build` also draws the core from its Magic Tcl scripts (`layout/`) into
+`build/layout/`.  `make core` signs off the three drawn cells (DRC in both
+decks, LVS, C-only extraction and a row on each block alone) and runs the
+comparator's delay bench on the extracted core at every corner; `make
+pictures` draws the PNGs of section 6; `make crossings` runs the crossing
+sweep of section 8.
 
 The tests (measurement code on known waveforms, the controller's benches in
 Icarus Verilog and Verilator):
@@ -103,14 +119,42 @@ SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells by `synth/`.
 | gl_hb | half-bridge with local interlock, NMOS 24 µm and PMOS 64 µm switches |
 | gl_flycap | 25.4 pF cap_mim_m3_1 flying capacitor with its bottom-plate parasitic |
 | gl_ladder_unit | six gl_hb and four gl_flycap, one ladder unit |
-| gl_ls | capacitor-coupled set/reset level shifter, rising edges only |
-| gl_cmp | StrongARM comparator, nfet_01v8_lvt pair of 6 µm² |
-| gl_trim | string of identical res_high_po units, 16 taps of 4 mV at the layer, compensated divider |
+| gl_ls | capacitor-coupled set/reset level shifter, rising edges only; its coupled nodes rest one lvt threshold above the layer's lower rail |
+| gl_cmp | StrongARM comparator, nfet_01v8_lvt pair of 6 µm² in common centroid |
+| gl_trim | string of identical res_high_po units, 16 taps of 4 mV at the layer, compensated divider of 11 and 9 equal MIM units |
 | gl_phase | non-overlapping phase generator, dead time 0.6 to 1 ns |
 | gl_ctrl | comparator registers, unit states, proactive group (K_up = 4, K_down = 8), round robin; 18 flip-flops |
 | glass_ladder | the macro: 4 units, 4 phase generators, 28 shifters, 3 comparators and strings, controller |
 
-## 6. Benches
+## 6. Layout
+
+The core is drawn in Magic Tcl, one short script a cell (`layout/`), each
+cell in its own deep n-well so that one layout serves every layer.  The table
+below gives each cell's area as `signoff run` of its configuration printed it
+on commit 9d5e400.
+
+| cell | area | drawn |
+|---|---|---|
+| gl_cmp | 2166 µm² | input pair as one row of eight lvt fingers (W 1.5 µm, L 1 µm) in common centroid, A A B B B B A A, with a dummy at each end; the reference network from the string's own units (twelve L = 5 µm resistors, twenty 4.83 µm MIM units); X1/X2, OP/ON and DP/DN routed as mirror images |
+| gl_trim | 5977 µm² | 64 identical res_high_po units in one row (62 in the string, a dummy at each end), the string's parts placed round the fine section's centroid; the lvt selector; the divider's 11 and 9 equal MIM units |
+| gl_ls | 677 µm² | restore resistors of nine segments, mirrored, under the two equal MIM coupling capacitors; the rows mirrored about the centre line, the latch packed in the middle |
+
+Each cell has a configuration of kind analog (`signoff/gl_cmp.toml`,
+`gl_trim.toml`, `gl_ls.toml`) at the five corners and the crossing of finding
+R3-1 (ss with res and cap low at 27 and -20 C), with one row on the block
+alone: the comparator's delay at 10 mV overdrive with its layer at 1.32 V, the
+string's LSB at the layer, and the shifter's delay from kit inverters of the
+phase generator's strength.  The macro's configuration simulates the three
+extracted cells in every bench.  Magic's C-only extraction already carries the
+well junctions of each cell's devices (0.12 fF/µm² of p-well to deep n-well),
+so nothing is added for them at the level above.
+
+![gl_cmp](doc/layout/gl_cmp.png) ![gl_trim](doc/layout/gl_trim.png) ![gl_ls](doc/layout/gl_ls.png)
+
+The pictures are made by `make pictures` (`layout/png.py`, KLayout) from the
+GDS that `make build` writes; no GDS, Magic view or extraction is committed.
+
+## 7. Benches
 
 The benches are ngspice decks in `benches/`; Python post scripts read the
 waveforms that a deck writes and print each figure as `name = number`.
@@ -118,89 +162,133 @@ waveforms that a deck writes and print each figure as `name = number`.
 | bench | set-up | figures |
 |---|---|---|
 | load1 | whole macro from layers charged to VIN/3, 1 mA on layer 1 alone, 3 µs | each layer's minimum and ripple, efficiency (1.5 to 3 µs, stored layer energy taken out) |
+| load1_short | the load1 stimulus for 1.2 µs, at the crossings of finding R3-1 | layer 1's minimum, its ripple over 0.6 to 1.2 µs, efficiency |
 | startup | every node at 0, VIN ramped in 1 µs, 0.1 mA on layer 1, a host reset released 50 ns after layer 1 passes 1.2 V, 2.7 µs | settle time after the ramp, peak layer voltage |
 | balanced | 1 mA on every layer, 1.2 µs | power of comparators, strings, phase generators, shifters and logic, read through their supply straps |
 | alone | 1 mA on layer 2 alone for 0.8 µs, then on layer 3 alone for 0.8 µs | minimum of the loaded layer |
 | reset | 1 mA on layer 1, RST_N low from 0.3 to 1.3 µs, 0.7 µs after release | peak, recovery and minimum after release |
-| cmpdelay | gl_cmp with a down shifter as load, layer at 1.32 V, 10 mV overdrive | delay, worse polarity |
-| trim | string, comparator and down shifter of every rail with the layers forced; binary search on the code at 27 C and 4.5 V | thresholds before and after trim |
+| cmpdelay | the extracted gl_trim selecting its tap into the extracted gl_cmp, an extracted down shifter as load, layer at 1.32 V, 10 mV overdrive | delay, worse polarity |
+| trim | string, comparator and down shifter of every rail with the layers forced; binary search on the code at 27 C, thresholds at the corner | thresholds before and after trim |
+| trim_range_up, trim_range_down | trim with every input pair's offset shifted by +4 and -4 sigma | codes, residual after trim in LSB |
+| unit_chain | kit flip-flop, gl_phase, three gl_ls a phase line and one ladder unit, at equal layers with 5 V/µs of common-mode slew and with layer 1 at 1.2 V | lost or added edges, shifter delay, dead time over the worst skew, switch overlap |
 | unit_energy | one unit with its shifters and phase generator, layers held | energy of a unit toggle, dead time, switch overlap |
 | dr3_shift | rail 2's string, comparator and down shifter at the stacked rails | held level against the comparator |
 | dr4_ramp | string, comparator and down shifter, the layer held 1.2 µs, then ramped through the threshold at -0.7, -0.1 and +0.7 V/µs; a fourth ramp at -0.03 V/µs gives the circuit's DC threshold | each trip against the DC threshold, beyond one sample of travel |
+
+The drawn cells' own configurations have one bench each: `gl_cmp_delay` (the
+comparator alone at 10 mV), `trim_lsb` (the string's steps at the layer) and
+`gl_ls_drive` (the shifter driven by kit inverters of the phase generator's
+strength, with the energy of an edge).
 
 The bench reference is 0.75 V above each layer's lower rail, fed through
 1 kΩ; the macro benches set every rail's trim code to 8 (threshold 1.402 V at
 tt without mismatch).  The macro benches feed CLK through 100 Ω with 100 ps
 edges and RST_N and EN through 1 kΩ, at the level of layer 1.
 
-## 7. Run times
+## 8. Crossings
+
+The locked corners pair slow transistors with the lowest input and fast ones
+with the highest.  `make crossings` (`sweep/crossings.toml`, outside CI) runs
+each block's shortest bench and 1.2 µs of the load1 stimulus once at every
+crossing that the specification's ranges allow: ss and ff at 4.3 and 4.7 V,
+at -20, 27 and 100 C, each with res and cap low and high, and sf and fs at
+both temperatures for the comparator, shifter and phase generator.  Its table,
+`doc/crossings.md`, was made on commit 8a00079 with the drawn core extracted,
+and every row holds at all 28 crossings.  The only failure found outside the
+locked corners, the shifter at slow transistors with low passives below
+100 C (finding R3-1), was fixed before the sweep; its cases stand as rows of
+the macro's configuration.
+
+## 9. Run times
 
 The table below is the run table that `.ci/run` printed on a clean clone of
-commit a136c63 (`python3 tools/run_table.py build/signoff/glass_ladder`):
-each run's wall time on one core, from the first and last file times of its
-folder, with 8 cores shared by the runs.  `signoff run` took 54 min in all.
-The trim bench runs one ngspice session a mismatch sample.
+commit 9d5e400 (`python3 tools/run_table.py build/signoff/NAME`): each
+run's wall time on one core, from the first and last file times of its
+folder, with 8 cores shared by the runs.  The trim bench runs one ngspice
+session a mismatch sample.
 
 ```
 bench        corner   runs longest min  core min
-alone        ff_cold     1        12.3      12.3
-alone        ff_hot      1        11.2      11.2
-alone        ss_cold     1        12.6      12.6
-alone        ss_hot      1         9.0       9.0
-alone        tt          1         8.5       8.5
-balanced     tt          1         5.6       5.6
-cmpdelay     ff_cold     1         0.1       0.1
-cmpdelay     ff_hot      1         0.1       0.1
-cmpdelay     ss_cold     1         0.1       0.1
-cmpdelay     ss_hot      1         0.1       0.1
-cmpdelay     tt          1         0.1       0.1
-dr3_shift    ff_cold     1         0.5       0.5
-dr3_shift    ff_hot      1         0.5       0.5
-dr3_shift    ss_cold     1         0.5       0.5
-dr3_shift    ss_hot      1         0.5       0.5
-dr3_shift    tt          1         0.6       0.6
-dr4_ramp     ff_cold     1         6.5       6.5
-dr4_ramp     ff_hot      1         5.9       5.9
-dr4_ramp     ss_cold     1         6.2       6.2
-dr4_ramp     ss_hot      1         6.1       6.1
-dr4_ramp     tt          1         6.7       6.7
-load1        ff_cold     1        18.8      18.8
-load1        ff_hot      1        14.7      14.7
-load1        ss_cold     1        11.2      11.2
-load1        ss_hot      1        10.4      10.4
-load1        tt          1        13.5      13.5
-reset        ff_cold     1        20.9      20.9
-reset        ff_hot      1        15.9      15.9
-reset        ss_cold     1        14.1      14.1
-reset        ss_hot      1        12.4      12.4
-reset        tt          1        15.3      15.3
-startup      ff_cold     1        19.8      19.8
-startup      ff_hot      1        18.8      18.8
-startup      ss_cold     1        21.4      21.4
-startup      ss_hot      1        26.2      26.2
-startup      tt          1        20.1      20.1
-trim         ff_cold    20         0.5       9.9
-trim         ff_hot     20         0.5       9.4
-trim         ss_cold    20         0.5      10.1
-trim         ss_hot     20         0.5       9.5
-trim         tt         20         0.5       9.9
-unit_energy  ff_hot      1         1.4       1.4
-unit_energy  ss_cold     1         1.2       1.2
-unit_energy  ss_hot      1         1.5       1.5
-unit_energy  tt          1         1.1       1.1
-all                    140                 401.0
+alone        ff_cold     1        19.7      19.7
+alone        ff_hot      1        16.8      16.8
+alone        ss_cold     1        18.0      18.0
+alone        ss_hot      1        18.7      18.7
+alone        tt          1        18.1      18.1
+balanced     tt          1        14.4      14.4
+cmpdelay     ff_cold     1         0.3       0.3
+cmpdelay     ff_hot      1         0.3       0.3
+cmpdelay     ss_cold     1         0.3       0.3
+cmpdelay     ss_hot      1         0.2       0.2
+cmpdelay     tt          1         0.3       0.3
+dr3_shift    ff_cold     1         0.7       0.7
+dr3_shift    ff_hot      1         0.7       0.7
+dr3_shift    ss_cold     1         0.7       0.7
+dr3_shift    ss_hot      1         0.7       0.7
+dr3_shift    tt          1         0.7       0.7
+dr4_ramp     ff_cold     1         9.1       9.1
+dr4_ramp     ff_hot      1         8.2       8.2
+dr4_ramp     ss_cold     1         9.4       9.4
+dr4_ramp     ss_hot      1         7.6       7.6
+dr4_ramp     tt          1         8.2       8.2
+load1        ff_cold     1        43.2      43.2
+load1        ff_hot      1        34.4      34.4
+load1        ss_cold     1        26.4      26.4
+load1        ss_hot      1        36.1      36.1
+load1        tt          1        33.5      33.5
+load1_short  ss_cold_vdd_4.5    1        14.6      14.6
+load1_short  ss_cold_vdd_4.7    1        16.6      16.6
+load1_short  ss_hot_temp_-20_vdd_4.5    1        17.0      17.0
+load1_short  ss_hot_temp_27_vdd_4.5    1        16.8      16.8
+reset        ff_cold     1        30.6      30.6
+reset        ff_hot      1        25.2      25.2
+reset        ss_cold     1        19.8      19.8
+reset        ss_hot      1        26.0      26.0
+reset        tt          1        24.6      24.6
+startup      ff_cold     1        25.3      25.3
+startup      ff_hot      1        23.3      23.3
+startup      ss_cold     1        12.0      12.0
+startup      ss_hot      1        27.7      27.7
+startup      tt          1        23.3      23.3
+trim         ff_cold    20         0.9      14.7
+trim         ff_hot     20         0.8      14.6
+trim         ss_cold    20         0.8      15.3
+trim         ss_hot     20         0.9      15.5
+trim         tt         20         1.0      16.3
+trim_range_down ff_hot      1         0.6       0.6
+trim_range_down ss_cold     1         0.7       0.7
+trim_range_down tt          1         0.7       0.7
+trim_range_up ff_hot      1         0.7       0.7
+trim_range_up ss_cold     1         0.7       0.7
+trim_range_up tt          1         0.7       0.7
+unit_chain   ff_hot     20         0.7      13.9
+unit_chain   ss_cold    20         0.8      12.9
+unit_chain   ss_hot_temp_-20   20         0.8      13.8
+unit_energy  ff_hot      1         1.5       1.5
+unit_energy  ss_cold     1         1.9       1.9
+unit_energy  ss_hot      1         1.7       1.7
+unit_energy  tt          1         1.7       1.7
+all                    210                 757.2
 ```
 
-The plan's budgets are 20 min for 3 µs of the whole macro on one core and
-45 min for `signoff run` on 8 cores: load1 (3 µs) takes 10 to 19 min, but
-startup (2.7 µs from zero) takes 19 to 26 min and the whole run 54 min, both
-over; they stand on `signoff/pending` as `runtime`.
+The drawn cells' configurations took 10 s (gl_cmp), 16 s (gl_ls) and 9 s
+(gl_trim), and the macro's 97 min, so `signoff run` of every configuration
+took 97 min on 8 cores and the whole `.ci/run` 98 min, with 757 one-core
+minutes.  Both are over the 40 min and 280 one-core minutes that CI should
+take; the whole-macro benches alone take about 580 of those minutes.  The three
+attempts to cut them are recorded in `doc/failures/macro-runtime.md` and
+`doc/failures/block-runtime.md`, and the item stands on `signoff/pending` as
+`runtime`.
 
-## 8. Known limits of this cut
+## 10. Known limits of this cut
 
-- The p-well to deep n-well junction of every leaf cell is a plain capacitor
-  of the kit's junction value: the kit's `diode_pw2dn` card makes tens of µA
-  out of round-off (`docs/failures/kit-pwell-diode.md`).
+- The p-well to deep n-well junction of every schematic leaf cell is a plain
+  capacitor of the kit's junction value: the kit's `diode_pw2dn` card makes
+  tens of µA out of round-off (`doc/failures/kit-pwell-diode.md`).
 - The kit's hd cell netlists carry no junction areas, so the controller's
   switching power is somewhat low.
-- Nothing is drawn yet; every figure is from the schematics.
+- Only the core is drawn (gl_cmp, gl_trim, gl_ls); the power stage, phase
+  generators and controller are simulated from their schematics and
+  synthesised netlist.
+- At tt the loop has more than one limit cycle, and a change of the
+  simulator's time steps can move the run from one to another (layer 1's
+  ripple 9 or 21 mV, `doc/failures/macro-runtime.md`).

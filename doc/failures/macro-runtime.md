@@ -103,4 +103,18 @@ Kept, with their figure moves:
 
 ## 3. Totals
 
-@TOTALS@
+`.ci/run` on a clean clone of commit 9d5e400 (this change) took 98 min, of
+which `signoff run` of the macro's configuration took 97 min on 8 cores and
+757 one-core minutes (README, section 9): load1 174, reset 126, startup 112,
+alone 91, the four crossing runs 65, balanced 14; trim 76 (0.8 to 1.0 min a
+sample against 2 min before), unit_chain 41, dr4_ramp 43 (7.6 to 9.4 min a
+corner against 12 to 17), and the rest 15.  This is inside CI's 120
+minutes, but over the 40 minutes and 280 one-core minutes that CI should
+take, after three attempts; it stands on `signoff/pending` as `runtime`.
+
+What is left is the circuit itself: about 55 us of a 2,900-device macro at
+five to seven points a nanosecond.  The whole-macro benches take 580 of
+the 757 minutes, and no setting tried cuts them by more than a fifth
+without moving a figure.  A larger cut needs fewer whole-macro microseconds,
+such as the model of the specification carrying the long records, which is
+later work.
