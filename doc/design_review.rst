@@ -202,9 +202,11 @@ same commit.
    * - C-1
      - fatal
      - The macro does not start at ss_cold (4.3 V, -20 C, res and cap
-       high): layer 1 ends the input ramp at 1.14 V, the layer-1 clock
-       buffer stops swinging below about 1.09 V, the controller stops, and
-       layer 1 sinks to 0.93 V.  It started there on commit a136c63.
+       high): with layer 1 near 1.1 V during the ramp the drawn shifters of
+       the upper layers miss the phase-line pulses, the layers do not even
+       out, the layer-1 logic stops below about 1.09 V, and layer 1 sinks
+       to 0.93 V.  The shifter's schematic, and the shifter of commit
+       a136c63, start there.
      - Not fixed (``doc/failures/startup-ss-cold.md``).  startup at every
        corner (rows ``startup_settle``, ``startup_peak``), on
        ``signoff/pending``.

@@ -43,8 +43,9 @@ every other block from its schematic; every run writes its figures to
 | ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 178 µW | tt only | met |
 | model_agreement (model) | ≤ 20 mV | not built | | open |
 
-The macro does not start at ss_cold: the layer-1 logic stops when layer 1
-sags below about 1.09 V after the input ramp, so layer 1 ends at 0.93 V
+The macro does not start at ss_cold: with layer 1 near 1.1 V during the
+input ramp the drawn shifters miss their edges, the layers do not even out,
+and layer 1 ends at 0.93 V
 (`doc/failures/startup-ss-cold.md`).  Both startup rows stand open on
 `signoff/pending` until that is fixed.  The stretch row of 30 mV ripple is missed at ff_hot (41.8 mV) and met at the
 other corners.  The controller power at balanced loads splits into 57 µW of

@@ -22,15 +22,22 @@ swings its output within a half period: clk1 reaches 0.73 V at 1.01 us and
 0.59 V at 1.19 us, the controller stops (ST0 stays low from 0.97 us), no
 unit toggles, and nothing lifts layer 1 again.
 
-Cause, as far as read: at slow, cold transistors the layer-1 logic needs
-about 1.1 V to run at 100 MHz, and the passive split of the input during
-the ramp leaves layer 1 just above that, so the first droop under load
-stops the ladder for good.  Why the split is lower than on commit a136c63
-(the shifters' bias paths between the layers are one candidate) was not
-measured.
+Cause, as far as read: the same 1.6 us deck with gl_ls swapped for its
+schematic (the same circuit, without the drawn cell's parasitics) starts:
+the layers stand at 1.34, 1.34 and 1.62 V at 1.0 us and 1.41, 1.44 and
+1.45 V at 1.2 us; with the shifter of commit a136c63 they stand at 1.42,
+1.43 and 1.45 V at 1.0 us.  With the extracted gl_ls the units toggle from
+0.8 to 1.0 us, but the layers do not even out (1.14, 1.39 and 1.77 V at
+1.0 us), so the toggles do not reach every switch: with layer 1 near
+1.1 V, the phase lines' pulses no longer flip the drawn shifters of the
+upper layers at slow, cold transistors.  unit_chain holds the drawn shifter
+to no lost edge with layer 1 at 1.2 V, not lower.  Once layer 1 sags below
+about 1.09 V the layer-1 logic stops as well, and nothing lifts it again.
 
-Fix: not made.  Start-up must not depend on the layer-1 logic running
-below its slowest corner's supply: a clock-independent start (the units
-toggled from the clock alone while RST_N is low), a split during the ramp
-that gives layer 1 its third of the input, or a release of the ladder that
-does not need layer 1 above 1.1 V.  The rows stand on `signoff/pending`.
+Fix: not made.  The drawn shifter must flip from a phase-line pulse of
+layer 1's level down to the lowest layer 1 that start-up passes through at
+ss_cold (about 1.1 V), with its extracted loads, and unit_chain must hold
+it there; start-up should also not need the layer-1 logic above its slow
+corner's supply.  The scratch runs are 1.6 us copies of the ss_cold deck
+(`build/prof/stdiag`, `st_newsch`, `st_oldls`, not committed).  The rows
+stand on `signoff/pending`.
