@@ -23,7 +23,7 @@ iload3 vin vh pwl(0 0  0.8u 0  0.801u 1m)
 
 * ---- control
 * bypass: devices whose terminals did not move keep their last evaluation,
-* 15 to 18 % faster (doc/failures/macro-runtime.md)
+* 12 to 18 % faster (doc/failures/macro-runtime.md)
 .option klu reltol=2e-3 bypass=1
 .tran 0.5n 1.6u
 .control

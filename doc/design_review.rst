@@ -176,8 +176,9 @@ same commit.
        against 0.6 ns; dead time at least 6.3 times the worst skew against
        3; no switch overlap.  load1 at the crossings: layer 1 at least
        1.387 V and ripple at most 21.6 mV (ss_cold at 4.5 V), against 1.32 V
-       and 60 mV.  At 4.5 V with ss and low passives the old shifter gave
-       -0.34 V; the new one 1.392 V at 27 C and -20 C.
+       and 60 mV.  At 4.5 V, 27 C, ss and low passives the old shifter let
+       layer 1 through 1.32 V at 0.45 us; over the same 1.2 us the new one
+       holds it above 1.391 V at 27 and -20 C.
    * - X-1
      - high
      - The locked corners do not reach every crossing of process, passives,

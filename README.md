@@ -52,8 +52,8 @@ other corners.  The controller power at balanced loads splits into 57 µW of
 logic and clock buffers, 53 µW of comparators, 40 µW of shifters (their bias
 included) and 28 µW of strings; the phase generators are idle because no unit
 toggles.  At tt layer 1 sees 2.31 unit toggles a cycle with a proactive group
-of 2 units.  At tt the loop has more than one limit cycle (section 10): the
-same stimulus with other time steps gave 21 mV of ripple in place of 9 mV.
+of 2 units.  At tt the loop has more than one limit cycle (section 10): 1.2 µs of
+the same stimulus gave 21 mV of ripple without `bypass` and 9 mV with it.
 The project's own rows (each loaded layer alone, RST_N released under load,
 the held comparator level, the ramp trip, the unit toggle energy, the drive
 chain of the shifters with mismatch, the trim range and the crossings of

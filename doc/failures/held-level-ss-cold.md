@@ -4,7 +4,8 @@ Seen: `.ci/run` on commit 9d5e400, bench dr3_shift at ss_cold (row
 `held_level`): one of 82 sampling instants gave CMP2 (the held level on
 layer 1) different from Q2 (the latch of rail 2's comparator on layer 2).
 The other four corners gave none, and the bench gave none at ss_cold on
-commit 8a00079, before the comparator's final drawing (commit 39c5d9d).
+commit 8a00079 with the comparator then being drawn, before its final
+drawing (commit 39c5d9d).
 
 What the waveforms show (`build/signoff/glass_ladder/spec/dr3_shift/ss_cold/dr3.dat`):
 from 450 ns layer 2 is held 2 mV above its threshold (1.4002 V).  Up to

@@ -14,8 +14,7 @@ Every figure below was measured on this machine (8 cores, 24 GB) with the
 decks that `signoff sim` composed on commit 31b8e6d, at 1.2 us of the load1
 stimulus (`benches/load1_short.sp`), in scratch copies under `build/` with
 the `.spiceinit` that signoff writes.  Eight runs shared the machine, so
-the times are one-core times under load; a run alone is about a quarter
-faster.
+the times are one-core times under load.
 
 | corner | set-up | transient | time points | rejected | iterations |
 |---|---|---|---|---|---|
@@ -51,15 +50,18 @@ each against the base run of the same batch, and two block benches.
 | base (KLU, reltol 2e-3) | 978 | 809 | 1.38246; 1.37794 | 21.29; 4.58 | 58.85; 51.76 |
 | `bypass=1` | 805 (-18 %) | 695 (-14 %) | 1.39610; 1.37799 | 9.27; 4.53 | 58.53; 51.77 |
 | `bypass=1 vntol=1e-5 abstol=1e-10` | 791 (-19 %) | 643 (-20 %) | 1.39611; 1.37805 | 9.31; 4.56 | 58.46; 51.75 |
-| `bypass=1 method=gear` | +31 % | +39 % (total) | | | |
-| `itl4=30` | equal | equal | equal | equal | equal |
-| the load 1 ppm higher | equal | equal | 1.38243; 1.37795 | 21.51; 4.44 | 58.84; 51.71 |
+| `bypass=1 method=gear` | 1130 (+16 %) | 1149 (+42 %) | | | |
+| `itl4=30` | same counts | same counts | equal | equal | equal |
+| the load 1 ppm higher | | | 1.38243; 1.37795 | 21.51; 4.44 | 58.84; 51.71 |
 | clock from a tanh of a sine, no breakpoints | -11 % | +9 % | 1.43370; 1.37657 | 12.23; 5.23 | 49.73; 51.26 |
 | the same clock, `bypass=1` | -23 % | -24 % | 1.42445; 1.37623 | 18.34; 7.82 | 51.88; 51.44 |
 
-The first three rows ran side by side, the others in a second batch
-against a base run of their own (750 s at tt, 648 s at ss_cold); `itl4=30`
-gave the base run's counts exactly, so every rejected step is a
+The base run and the three bypass rows ran side by side.  The two clock
+rows ran in a later batch against a base run of their own (750 s at tt,
+648 s at ss_cold), and their percentages are taken against it.  `itl4=30`
+and the 1 ppm load ran in a third batch without a base run, so only their
+counts and figures are compared: `itl4=30` gave the base run's time points,
+rejections and iterations exactly, so every rejected step is a
 truncation-error step.  Earlier trials on load1 (tt, 3 us): `chgtol=1e-12`
 moved the ripple from 27 to 73 mV, and a pivot threshold of 0.1 cut the
 operating point from 52 to 5 s but moved the efficiency by 0.75 points;

@@ -7,8 +7,9 @@ sinks under its 0.1 mA load to 0.93 V at 2.7 us, and the input draws no
 current after the ramp.  The post script stops with "a layer is below
 1.32 V at the end of the run", so both rows have no value at ss_cold.  The
 other four corners settle at once (0 us) with a peak of 1.60 to 1.64 V.
-The same deck with KLU's default pivoting (no `pivrel`) gave the same end,
-so it is not the solver setting of the startup deck.  On commit a136c63,
+The same deck with KLU's default pivoting (no `pivrel`) and with the
+sparse solver ended the same way, so it is not the solver setting of the
+startup deck.  On commit a136c63,
 before the shifter was redesigned for finding R3-1 and before the core was
 drawn, startup settled at ss_cold (README of that commit).
 
