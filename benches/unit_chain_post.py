@@ -36,25 +36,28 @@ def share(data, name, lower, upper):
     return (data[name] - low) / (data[upper] - low)
 
 
-def edges(time, values, stop):
-    """Half-level crossings after START: (time, rising) pairs, in order."""
+def edges(time, values, stop, start=START):
+    """Half-level crossings after start: (time, rising) pairs, in order."""
     found = [(t, True) for t in crossings(time, values, 0.5, True)]
     found += [(t, False) for t in crossings(time, values, 0.5, False)]
-    return sorted(e for e in found if START < e[0] < stop)
+    return sorted(e for e in found if start < e[0] < stop)
 
 
-def chain(data):
-    """Errors, delays and per-edge skew of the six shifters."""
+def chain(data, start=START):
+    """Errors, delays and per-edge skew of the six shifters after start."""
     time = data["time"]
     stop = time[-1] - EDGE_WINDOW
     errors, delays, skews = 0, [], []
     for line, outputs in SHIFTERS.items():
-        line_edges = edges(time, share(data, line, None, "v(vl)"), stop)
+        line_share = share(data, line, None, "v(vl)")
+        line_edges = edges(time, line_share, stop, start)
+        # an output may still answer an edge of the last window before start
+        before = edges(time, line_share, start, start - EDGE_WINDOW)
         if len(line_edges) < 6:
-            raise MeasureError("%s: only %d edges after %g s" % (line, len(line_edges), START))
+            raise MeasureError("%s: only %d edges after %g s" % (line, len(line_edges), start))
         per_edge = [[] for _ in line_edges]
         for name, lower, upper in outputs:
-            out_edges = edges(time, share(data, name, lower, upper), time[-1])
+            out_edges = edges(time, share(data, name, lower, upper), time[-1], start)
             used = set()
             for index, (when, rising) in enumerate(line_edges):
                 match = [k for k, (t, r) in enumerate(out_edges)
@@ -64,7 +67,9 @@ def chain(data):
                     continue
                 used.add(match[0])
                 per_edge[index].append(out_edges[match[0]][0] - when)
-            errors += sum(1 for k, (t, _) in enumerate(out_edges) if k not in used and t < stop)
+            errors += sum(1 for k, (t, r) in enumerate(out_edges)
+                          if k not in used and t < stop
+                          and not any(r == r0 and t0 - EARLY <= t <= t0 + EDGE_WINDOW for t0, r0 in before))
         for found in per_edge:
             delays += found
             if len(found) > 1:

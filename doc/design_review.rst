@@ -6,7 +6,7 @@ again against the specification before the first simulation (R2-1 to
 R2-3), and the first landed circuit was reviewed by running it outside the
 locked corners (R3-1).  The crossing sweep that R3-1 asked for is entry X-1.
 The sign-off of the drawn core on commit 9d5e400 found two more (C-1 and
-C-2), which are open.
+C-2), both fixed since.
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the run or test that covers it with what that run showed.
 
@@ -208,17 +208,31 @@ same commit.
        out, the layer-1 logic stops below about 1.09 V, and layer 1 sinks
        to 0.93 V.  The shifter's schematic, and the shifter of commit
        a136c63, start there.
-     - Not fixed (``doc/failures/startup-ss-cold.md``).  startup at every
-       corner (rows ``startup_settle``, ``startup_peak``), on
-       ``signoff/pending``.
-     - No value at ss_cold; 0 us and a peak of 1.60 to 1.64 V at the other
-       four corners.
+     - Cause: the shifter's bias pfet (standard threshold, W 0.42 L 20)
+       gave 0.023 uA at ss, -20 C and 1.1 V; the input ramp pulls the bias
+       node VB of the upper shifters down through their coupling
+       capacitors (layer 3's 0.225 V below its VLO at 0.835 us), and the
+       bias could not lift it back, so the pulses no longer flipped the
+       latch (``doc/failures/startup-ss-cold.md``).  Fix: an lvt pfet of
+       W 0.84 L 20, 0.25 uA there.  Bench ``unit_powerup`` (row
+       ``chain_errors_power_up``, ss_cold): every node from 0, the input
+       ramped in 1 us, layer 1 held at 1.1 V; startup at every corner.
+     - unit_powerup at ss_cold: no edge lost after the ramp, 13 lost
+       during it (the old bias: 13 after, 50 during).  ``signoff sim
+       sweep/crossings.toml unit_powerup``: none lost after the ramp at 27
+       of 28 crossings; at sf, -20 C the bench's kit flip-flop stops
+       toggling at a 1.1 V layer, so that crossing gives no value.
+       STARTUP_CI
    * - C-2
      - low
      - With 2 mV of overdrive at ss_cold, the comparator's own output
        latch flips one cycle after the down shifter that the controller
        reads.
-     - Not fixed (``doc/failures/held-level-ss-cold.md``).  dr3_shift at
-       every corner (row ``held_level``), on ``signoff/pending``.
-     - 1 mismatch in 82 sampling instants at ss_cold, none at the other
-       corners; the controller's level followed the input.
+     - Cause: an evaluation still undecided when the clock falls leaves a
+       0.9 V, 0.75 ns pulse on DN that resets the down shifter but not the
+       NOR latch, whose input devices were at the minimum width
+       (``doc/failures/held-level-ss-cold.md``).  Fix: the latch's input
+       devices M17 and M21 at W 1 um.  dr3_shift at every corner (row
+       ``held_level``).
+     - ``signoff sim signoff/glass_ladder.toml dr3_shift --corner
+       ss_cold``: no mismatch in 82 instants (58 trips).  HELD_CI

@@ -270,13 +270,13 @@ foreach side {-1 1} {
 # n-row: SR latch pull-downs, output inverters, latch, tail
 # ----------------------------------------------------------------------------
 row_device xm22 n 0.42 0.15 -11.99
-row_device xm21 n 0.42 0.15  -9.81
+row_device xm21 n 1    0.15  -9.81
 row_device xm12 n 1    0.15  -7.63
 row_device xm3  n 2    0.3   -2.725
 row_device xmt  n 2    0.15   0.22
 row_device xm4  n 2    0.3    2.725
 row_device xm14 n 1    0.15   7.63
-row_device xm17 n 0.42 0.15   9.81
+row_device xm17 n 1    0.15   9.81
 row_device xm18 n 0.42 0.15  11.99
 set n_row {xm22 xm21 xm12 xm3 xmt xm4 xm14 xm17 xm18}
 

@@ -175,23 +175,25 @@ foreach side {-1 1} suffix {l r} {
 
 # ----------------------------------------------------------------------------
 # MCB (W 3 L 3) hangs from the VHI rail beside MB's left fingers, 0.15 um
-# of n-well clear of their taps; MPB (W 0.42 L 20) sits on the rail.  Both
-# have their gate bars below: VB and VLO.
+# of n-well clear of their taps; MPB (lvt, W 0.84 L 20) sits on the rail.
+# Both have their gate bars below: VB and VLO.
 # ----------------------------------------------------------------------------
 set mcb_params {w 3 l 3 nf 1 topc 0 botc 1 guard 1}
-set mpb_params {w 0.42 l 20 nf 1 topc 0 botc 1 guard 1}
+set mpb_w 0.84
+set mpb_params [list w $mpb_w l 20 nf 1 topc 0 botc 1 guard 1]
 lassign [ring [make sky130_fd_pr__pfet_01v8 $mcb_params]] mcb_half_x mcb_half_y
-lassign [ring [make sky130_fd_pr__pfet_01v8 $mpb_params]] mpb_half_x mpb_half_y
+lassign [ring [make sky130_fd_pr__pfet_01v8_lvt $mpb_params]] mpb_half_x mpb_half_y
 set x_mcb [expr {[field xmbl3 x] - [field xmbl3 half_x] - 0.085 - 0.15 - 0.265 - $mcb_half_x}]
 set y_mcb [expr {$y_vhi - $mcb_half_y}]
 set x_mpb 0.0
 set y_mpb [expr {$y_vhi + $mpb_half_y}]
 place xmcb sky130_fd_pr__pfet_01v8 $mcb_params $x_mcb $y_mcb
-place xmpb sky130_fd_pr__pfet_01v8 $mpb_params $x_mpb $y_mpb
+place xmpb sky130_fd_pr__pfet_01v8_lvt $mpb_params $x_mpb $y_mpb
 set y_top [expr {$y_mpb + $mpb_half_y}]
 set y_mcb_gate  [expr {$y_mcb - 1.64}]
-set y_mpb_strip [expr {$y_mpb + 0.18}]
-set y_mpb_gate  [expr {$y_mpb - 0.35}]
+# strips end 0.475 um inside the ring's top, the gate pad 0.32 um below them
+set y_mpb_strip [expr {$y_mpb + $mpb_half_y - 0.475 - $mpb_w / 2.0}]
+set y_mpb_gate  [expr {$y_mpb + $mpb_half_y - 0.475 - $mpb_w - 0.32}]
 set x_mpb_drain  [expr {$x_mpb - 10.145}]
 set x_mpb_source [expr {$x_mpb + 10.145}]
 

@@ -201,3 +201,33 @@ def test_chain_fails_on_bad_input(tmp_path, case):
     result, figures = run_chain(tmp_path, case)
     assert result.returncode != 0
     assert "ls_delay_ns" not in figures
+
+
+# ----------------------------------------------------------------------------
+# unit_powerup_post: edges lost after the input ramp (the row) and during it
+# ----------------------------------------------------------------------------
+
+def test_powerup_counts_the_ramp_apart(tmp_path):
+    # layer 3's P shifter loses two edges during the ramp; an output 0.9 ns
+    # after a line edge 0.5 ns before the ramp's end is that edge's answer
+    result, figures = run_post("unit_powerup_post.py", "powerup_ramp_missed.dat",
+                               "unit_powerup.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["ls_errors_powerup"] == 0
+    assert figures["ls_errors_ramp"] == 2
+    assert figures["ls_delay_powerup_ns"] == pytest.approx(0.95, abs=0.01)
+
+
+def test_powerup_counts_edges_lost_after_the_ramp(tmp_path):
+    result, figures = run_post("unit_powerup_post.py", "powerup_after_missed.dat",
+                               "unit_powerup.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["ls_errors_powerup"] == 2
+    assert figures["ls_errors_ramp"] == 0
+
+
+@pytest.mark.parametrize("case", [None, "garbled_nan.dat", "chain_low.dat"])
+def test_powerup_fails_on_bad_input(tmp_path, case):
+    result, figures = run_post("unit_powerup_post.py", case, "unit_powerup.dat", tmp_path)
+    assert result.returncode != 0
+    assert "ls_errors_powerup" not in figures

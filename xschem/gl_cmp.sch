@@ -135,12 +135,12 @@ C {devices/lab_pin.sym} 1180 -300 0 0 {name=l66 lab=QB}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=l67 lab=QA}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l68 lab=VHI}
 T {W=0.84 L=0.15 nf=1: NOR latch, series pfet} 1240 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M17 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M17 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l69 lab=Q}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l70 lab=DN}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l71 lab=VLO}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l72 lab=VLO}
-T {W=0.42 L=0.15 nf=1: NOR latch, minimum} 1240 40 0 0 0.2 0.2 {}
+T {W=1 L=0.15 nf=1: NOR latch input, 2.4x the minimum, so that Q flips on the DN (DP) pulses that flip the down shifter, as on the 0.9 V, 0.75 ns pulse that the clock's falling edge leaves after an undecided evaluation at ss, -20 C (doc/failures/held-level-ss-cold.md)} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M18 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l73 lab=Q}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l74 lab=QB}
@@ -159,12 +159,12 @@ C {devices/lab_pin.sym} 1480 -300 0 0 {name=l82 lab=Q}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l83 lab=QC}
 C {devices/lab_pin.sym} 1520 -300 0 0 {name=l84 lab=VHI}
 T {W=0.84 L=0.15 nf=1: NOR latch, series pfet} 1540 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M21 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M21 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l85 lab=QB}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l86 lab=DP}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l87 lab=VLO}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l88 lab=VLO}
-T {W=0.42 L=0.15 nf=1: NOR latch, minimum} 1540 40 0 0 0.2 0.2 {}
+T {W=1 L=0.15 nf=1: NOR latch input, 2.4x the minimum, so that Q flips on the DN (DP) pulses that flip the down shifter, as on the 0.9 V, 0.75 ns pulse that the clock's falling edge leaves after an undecided evaluation at ss, -20 C (doc/failures/held-level-ss-cold.md)} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M22 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l89 lab=QB}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l90 lab=Q}

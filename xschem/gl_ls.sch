@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l12 lab=VB}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l13 lab=VLO}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l14 lab=VLO}
 T {W=6 L=0.15 nf=6: bias diode, the set devices' type and length, 6x their width: they rest at a sixth of its current. Drawn as six fingers of W=1, each a copy of MSET, three beside MSET and three beside MRST, so the ratio is a count of equal units} 640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPB W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPB W=0.84 L=20 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=VB}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l16 lab=VLO}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l17 lab=VHI}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l18 lab=VHI}
-T {W=0.42 L=20 nf=1: bias current, 0.05 uA (ss, 1.2 V) to 1 uA (ff, 1.95 V)} 640 40 0 0 0.2 0.2 {}
+T {lvt W=0.84 L=20 nf=1: bias current, 0.25 uA (ss, -20 C, 1.1 V) to 3.9 uA (ff, -20 C, 1.95 V), 1.3 uA at tt. The standard-threshold W=0.42 device gave 0.02 uA at ss, -20 C, 1.1 V: too little to restore VB after the input ramp pulls it down (doc/failures/startup-ss-cold.md)} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MCB W=3 L=3 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l19 lab=VHI}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l20 lab=VB}

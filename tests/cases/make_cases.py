@@ -215,6 +215,9 @@ CHAIN_HEADER = CHAIN_HEADER[:13] + [
     "v(xunit.xa2.gn)", "v(xunit.xa2.gp)", "v(xunit.xb2.gn)", "v(xunit.xb2.gp)"]
 
 
+POWERUP_HEADER = CHAIN_HEADER[:13]
+
+
 def level(t, edges, edge_time=0.1e-9):
     """0..1 square wave with linear edges, from a list of (time, rising)."""
     value = 0.0
@@ -226,14 +229,16 @@ def level(t, edges, edge_time=0.1e-9):
     return value
 
 
-def chain(name, layer1, dead, p_delays, q_delays, skipped=None):
-    """Phase changes every 10 ns from 22 ns: P and Q swap with `dead` between
-    one line falling and the other rising.  The shifters of layer k follow P and
-    Q after p_delays[k] and q_delays[k]; `skipped` = (layer, index) holds that P
-    shifter low from the given P rising edge to the next one."""
-    others = [layer1, 1.5, 1.5]
+def chain(name, layer1, dead, p_delays, q_delays, skipped=None, changes=None, stop=105e-9,
+          header=None):
+    """Phase changes every 10 ns from 22 ns (or at `changes`, up to `stop`): P
+    and Q swap with `dead` between one line falling and the other rising.  The
+    shifters of layer k follow P and Q after p_delays[k] and q_delays[k];
+    `skipped` = (layer, index) holds that P shifter low from the given P rising
+    edge to the next one."""
     rails = [0.0, layer1, layer1 + 1.5, layer1 + 3.0]
-    changes = [22e-9 + 10e-9 * k for k in range(9)]
+    if changes is None:
+        changes = [22e-9 + 10e-9 * k for k in range(9)]
     # P starts off, Q on; even changes turn P on, odd ones turn Q on
     p_edges, q_edges = [], []
     for k, when in enumerate(changes):
@@ -245,12 +250,12 @@ def chain(name, layer1, dead, p_delays, q_delays, skipped=None):
             q_edges.append((when + dead, True))
     q_start = [(0.0, True)] + q_edges
     # 1 ns steps, and 10 ps steps near every edge
-    grid = set(round(k * 1e-9, 15) for k in range(106))
+    grid = set(round(k * 1e-9, 15) for k in range(int(round(stop / 1e-9)) + 1))
     for when, _ in p_edges + q_edges:
         for k in range(-10, 70):
             grid.add(round(when + k * 10e-12, 15))
     rows = []
-    for t in sorted(g for g in grid if 0.0 <= g <= 105e-9):
+    for t in sorted(g for g in grid if 0.0 <= g <= stop):
         p = level(t, p_edges)
         q = level(t, q_start)
         row = [t, rails[1], rails[2], rails[3], 0.0, layer1 * p, layer1 * q]
@@ -271,7 +276,8 @@ def chain(name, layer1, dead, p_delays, q_delays, skipped=None):
             # column A: n on in P, p on in Q; column B the other way round
             row += [low + swing * pk, high - swing * qk, low + swing * qk, high - swing * pk]
         rows.append(row)
-    write(name, CHAIN_HEADER, rows)
+    header = header or CHAIN_HEADER
+    write(name, header, [row[:len(header)] for row in rows])
 
 
 if __name__ == "__main__":
@@ -305,4 +311,17 @@ if __name__ == "__main__":
     # Q turns on 0.3 ns before P turns off: the switches of every bridge overlap
     chain("chain_nom_overlap.dat", 1.5, -0.3e-9, [0.20e-9, 0.25e-9, 0.30e-9], [0.20e-9, 0.22e-9, 0.24e-9])
     chain("chain_low.dat", 1.2, 1.2e-9, [0.30e-9, 0.35e-9, 0.40e-9], [0.30e-9, 0.32e-9, 0.34e-9])
+    # unit_powerup: layer 1 at 1.1 V, phase changes every 10 ns from 0.8295 us,
+    # one of them 0.5 ns before the ramp's end at 1 us, whose layer-1 P or Q
+    # shifter answers 0.9 ns later, inside the window
+    powerup_changes = [0.8295e-6 + 10e-9 * k for k in range(37)]
+    powerup_delays = ([0.90e-9, 0.30e-9, 0.30e-9], [0.90e-9, 0.30e-9, 0.30e-9])
+    # layer 3's P shifter misses the third P rise and the fall after it during
+    # the ramp: two edges lost during the ramp, none after it
+    chain("powerup_ramp_missed.dat", 1.1, 1.2e-9, *powerup_delays, skipped=(2, 4),
+          changes=powerup_changes, stop=1.2e-6, header=POWERUP_HEADER)
+    # the same shifter misses the P rise at 1.0495 us and the fall after it:
+    # two edges lost after the ramp, none during it
+    chain("powerup_after_missed.dat", 1.1, 1.2e-9, *powerup_delays, skipped=(2, 22),
+          changes=powerup_changes, stop=1.2e-6, header=POWERUP_HEADER)
     garbled()

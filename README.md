@@ -172,6 +172,7 @@ waveforms that a deck writes and print each figure as `name = number`.
 | trim | string, comparator and down shifter of every rail with the layers forced; binary search on the code at 27 C, thresholds at the corner | thresholds before and after trim |
 | trim_range_up, trim_range_down | trim with every input pair's offset shifted by +4 and -4 sigma | codes, residual after trim in LSB |
 | unit_chain | kit flip-flop, gl_phase, three gl_ls a phase line and one ladder unit, at equal layers with 5 V/µs of common-mode slew and with layer 1 at 1.2 V | lost or added edges, shifter delay, dead time over the worst skew, switch overlap |
+| unit_powerup | the unit_chain stage with every node at 0, VIN ramped to the corner's input in 1 µs, layer 1 following a third of it up to 1.1 V, layers 2 and 3 sharing the rest, the unit toggling from 0.75 µs, 1.2 µs (about 2 min at ss_cold) | lost or added shifter edges after the ramp (the row) and during it |
 | unit_energy | one unit with its shifters and phase generator, layers held | energy of a unit toggle, dead time, switch overlap |
 | dr3_shift | rail 2's string, comparator and down shifter at the stacked rails | held level against the comparator |
 | dr4_ramp | string, comparator and down shifter, the layer held 1.2 µs, then ramped through the threshold at -0.7, -0.1 and +0.7 V/µs; a fourth ramp at -0.03 V/µs gives the circuit's DC threshold | each trip against the DC threshold, beyond one sample of travel |

@@ -23,22 +23,60 @@ swings its output within a half period: clk1 reaches 0.73 V at 1.01 us and
 0.59 V at 1.19 us, the controller stops (ST0 stays low from 0.97 us), no
 unit toggles, and nothing lifts layer 1 again.
 
-Cause, as far as read: the same 1.6 us deck with gl_ls swapped for its
-schematic (the same circuit, without the drawn cell's parasitics) starts:
-the layers stand at 1.34, 1.34 and 1.62 V at 1.0 us and 1.41, 1.44 and
-1.45 V at 1.2 us; with the shifter of commit a136c63 they stand at 1.42,
-1.43 and 1.45 V at 1.0 us.  With the extracted gl_ls the units toggle from
-0.8 to 1.0 us, but the layers do not even out (1.14, 1.39 and 1.77 V at
-1.0 us), so the toggles do not reach every switch: with layer 1 near
-1.1 V, the phase lines' pulses no longer flip the drawn shifters of the
-upper layers at slow, cold transistors.  unit_chain holds the drawn shifter
-to no lost edge with layer 1 at 1.2 V, not lower.  Once layer 1 sags below
-about 1.09 V the layer-1 logic stops as well, and nothing lifts it again.
+Cause, read from the inner nodes (the same 1.6 us deck run to 0.95 us with
+VB, XS, XR, LQ and LQB of unit 0's layer-2 P shifter and layer-3 Q shifter
+saved, `build/prof/dbg_stdiag`, and the same with gl_ls's schematic,
+`build/prof/dbg_st_newsch`; not committed).  The shifter's XS and XR rest
+at VB, which a bias pfet (MPB) holds one lvt threshold above VLO: 0.48 V at
+ss, -20 C and a 1.1 V layer (DC).  During the input ramp every layer moves
+up under the coupling capacitors of the shifters above layer 1, whose
+inputs, the layer-1 phase lines, do not follow; the capacitors' current
+flows out of VB through the restore resistors.  MPB, a standard-threshold
+pfet of W 0.42 L 20 with its gate on VLO, gave only 0.023 uA at ss, -20 C
+and 1.1 V (0.05 uA at 1.2 V), and 0.007 uA at 1.0 V, so it could neither
+hold VB during the ramp nor lift it back afterwards through VB's 80 fF
+(mostly the decoupling MCB).  At 0.835 us, with layer 1 at 1.14 V, VB of
+the layer-2 shifter stood 0.065 V above its VLO and VB of the layer-3
+shifter 0.225 V below its VLO, rising at about 0.7 V/us.  A phase-line
+pulse then lifts XS or XR only to 0.67-0.74 V above VLO, too little for a
+set or reset device to pull down the latch node against its pull-up: at
+0.844 us XR of the layer-2 shifter reached 0.736 V and LQ stayed at
+1.109 V.  The schematic cell was just as low (VB 0.10 V above VLO at
+0.84 us) and lost resets too, but squeaked through on its smaller loads.
+With the upper shifters stuck, the layers could not even out, layer 1 sank
+below the 1.09 V at which the layer-1 clock buffer still swings, and
+nothing recovered.
 
-Fix: not made.  The drawn shifter must flip from a phase-line pulse of
-layer 1's level down to the lowest layer 1 that start-up passes through at
-ss_cold (about 1.1 V), with its extracted loads, and unit_chain must hold
-it there; start-up should also not need the layer-1 logic above its slow
-corner's supply.  The scratch runs are 1.6 us copies of the ss_cold deck
-(`build/prof/stdiag`, `st_newsch`, `st_oldls`, not committed).  The rows
-stand on `signoff/pending`.
+A unit bench (benches/unit_powerup.sp, bench `unit_powerup`) shows the same
+without the macro: every node starts at 0, the input ramps to 4.3 V in
+1 us, layer 1 follows a third of it up to 1.1 V and stays there, layers 2
+and 3 share the rest, and the unit toggles every cycle from 0.75 us.  With
+the old bias at ss_cold, 50 edges of the three shifter pairs were lost
+during the ramp (0.8 to 1.0 us) and 13 after it; the layer-3 shifters never
+recovered before 1.1 us.
+
+Fix: MPB is an lvt pfet of W 0.84 L 20 (layout/gl_ls.tcl, xschem/gl_ls.sch):
+0.25 uA at ss, -20 C and 1.1 V (11 times the old), 1.31 uA at tt and
+1.5 V (0.24 uA before), 3.9 uA at ff, -20 C and 1.95 V (0.88 uA before).
+Each figure is an operating point of MPB into the six MB fingers.  Attempts:
+
+| MPB | bias at ss, -20 C, 1.1 V | unit_powerup at ss_cold: edges lost during / after the ramp | scratch start-up at ss_cold, layers at 1.0 us |
+|---|---|---|---|
+| pfet_01v8 W 0.42 L 20 (before) | 0.023 uA | 50 / 13 | 1.14, 1.39, 1.77 V; no start |
+| pfet_01v8_lvt W 0.42 L 20 | 0.124 uA | 32 / 1 | 1.405, 1.404, 1.490 V |
+| pfet_01v8_lvt W 0.84 L 20 (kept) | 0.248 uA | 13 / 0 | SCRATCH_W84 |
+
+The first lvt attempt started the macro but still lost an edge after the
+ramp in the unit bench, with the layer-3 shifters recovering only at the
+ramp's end; twice the current recovers them 0.1 us after the logic starts.
+The cost: by those operating points the 28 shifters draw about 45 uW more
+at tt (ctrl_power: CTRL_POWER), gl_ls
+takes 83 to 124 fJ an edge in its block bench where it took 71 to 93 fJ
+(`ls_energy`, on `signoff/pending`), and the cell is 0.42 um taller
+(688.97 um2, from 677.31).  `signoff run signoff/gl_ls.toml` passes
+(DRC, LVS, delay 0.22 to 0.43 ns, no wrong state).
+
+The case stands as a row: `chain_errors_power_up` (bench unit_powerup at
+ss_cold) holds every shifter edge after the ramp; the edges lost during the
+ramp are printed (`ls_errors_ramp`).  The startup rows at ss_cold:
+STARTUP_ROWS.
