@@ -12,7 +12,8 @@ none, and the run or test that covers it with what that run showed.
 
 Unless an entry says otherwise, transistor figures come from ``signoff run
 signoff/glass_ladder.toml`` as ``.ci/run`` ran it on a clean clone of commit
-9d5e400, at the five locked corners, with the drawn core (``gl_cmp``,
+9d5e400 (entries that give later figures name commit 6f23eb7, where C-1 and
+C-2 were fixed), at the five locked corners, with the drawn core (``gl_cmp``,
 ``gl_trim``, ``gl_ls``) simulated from its C-only extraction and every other
 block from its schematic; logic figures come from ``make logic-test`` on the
 same commit.
@@ -47,11 +48,11 @@ same commit.
        unit_energy at tt, ss_cold, ss_hot and ff_hot (row
        ``unit_toggle_energy``), the unit driven from a kit flip-flop as in
        the controller; load1 efficiency at every corner.
-     - Missed: 3.18 pJ at tt, 2.87 pJ (ss_cold), 2.92 pJ (ss_hot) and
-       3.53 pJ (ff_hot) against 2.6 pJ, after three recorded attempts
-       (``doc/failures/unit-energy.md``; on ``signoff/pending``).  The
-       efficiency that the budget serves is met: 49.5 % at worst (ss_hot)
-       against 45 %.
+     - Missed (``.ci/run`` on commit 6f23eb7): 3.15 pJ at tt, 2.84 pJ
+       (ss_cold), 2.91 pJ (ss_hot) and 3.49 pJ (ff_hot) against 2.6 pJ,
+       after three recorded attempts (``doc/failures/unit-energy.md``; on
+       ``signoff/pending``).  The efficiency that the budget serves is met:
+       49.3 % at worst (ss_hot) against 45 %.
    * - DR3
      - high
      - Return-to-zero comparator outputs through an edge-coupled latch read
@@ -59,11 +60,10 @@ same commit.
      - gl_ls acts on rising edges only (S sets, R resets); CMP levels are
        held and registered on layer 1 at CLK falling.  dr3_shift at every
        corner (row ``held_level``).
-     - 0 mismatches in 82 sampling instants at tt, ss_hot, ff_cold and
-       ff_hot; 1 at ss_cold (59 trips), where a decision 2 mV above the
-       threshold set the comparator's latch for a cycle that the down
-       shifter did not pass on (``doc/failures/held-level-ss-cold.md``;
-       on ``signoff/pending``).
+     - ``.ci/run`` on commit 6f23eb7: 0 mismatches in 82 sampling
+       instants at every corner.  On 9d5e400, 1 at ss_cold (59 trips),
+       where an undecided evaluation reset the down shifter a cycle before
+       the comparator's own latch followed (entry C-2).
    * - DR4
      - high
      - The string tap lags the layer, so the loop trips 13-40 mV below the
@@ -188,18 +188,24 @@ same commit.
        and 4.7 V, -20, 27 and 100 C, passives low and high, and sf and fs at
        both temperatures for the comparator, shifter and phase generator;
        the table is ``doc/crossings.md``.
-     - Every row holds at all 28 crossings (``make crossings`` on commit
-       8a00079, figures from the schematics with the core extracted): layer
-       1 at least 1.367 V (ss, 4.3 V, 100 C, low passives) and its ripple at
-       most 43.4 mV (ff, 4.7 V, 100 C, high passives) over the 24 crossings
-       of ss and ff, no shifter edge lost or added, shifter delay at most
-       0.34 ns, dead time at least 12.1 times the worst skew, no switch
-       overlap, and the comparator's delay at most 2.45 ns.  The comparator
-       was redrawn after the sweep (commit 39c5d9d); ``signoff sim
-       sweep/crossings.toml gl_cmp_delay`` on that commit gave 1.16 to
-       2.32 ns over the same 28 crossings (worst ss, 4.3 V, -20 C, high
-       passives).  Nothing failed outside the locked corners but R3-1, whose
-       cases stand as rows.
+     - Every row holds at every crossing that it names (``make crossings``
+       on commit 6f23eb7, after the fixes of C-1 and C-2, figures from the
+       schematics with the core extracted): layer 1 at least 1.367 V (ss,
+       4.3 V, 100 C, low passives) and its ripple at most 42.9 mV (ff,
+       4.7 V, 100 C, high passives) over the 24 crossings of ss and ff; no
+       shifter edge lost or added, shifter delay at most 0.32 ns, dead time
+       at least 13.0 times the worst skew and no switch overlap at all 28;
+       the comparator's delay 1.16 to 2.33 ns.  The power-up row that came
+       with C-1 names 27 crossings (``signoff sim sweep/crossings.toml
+       unit_powerup`` on commit 9cbb5d6): no edge lost after the ramp, at
+       most 13 during it (ss, 4.3 V, -20 C).  It leaves out sf at -20 C,
+       where the unit stage's kit flip-flop stops toggling with its layer at
+       1.1 V, so no phase edge reaches the shifters (the first sweep on
+       6f23eb7 gave no value there).  The sweep on commit 8a00079, before
+       C-1 and C-2, had held every row as well (layer 1 at least 1.367 V,
+       ripple at most 43.4 mV, shifter delay at most 0.34 ns).  Nothing
+       failed outside the locked corners but R3-1, whose cases stand as
+       rows.
    * - C-1
      - fatal
      - The macro does not start at ss_cold (4.3 V, -20 C, res and cap
@@ -217,12 +223,21 @@ same commit.
        W 0.84 L 20, 0.25 uA there.  Bench ``unit_powerup`` (row
        ``chain_errors_power_up``, ss_cold): every node from 0, the input
        ramped in 1 us, layer 1 held at 1.1 V; startup at every corner.
-     - unit_powerup at ss_cold: no edge lost after the ramp, 13 lost
-       during it (the old bias: 13 after, 50 during).  ``signoff sim
-       sweep/crossings.toml unit_powerup``: none lost after the ramp at 27
-       of 28 crossings; at sf, -20 C the bench's kit flip-flop stops
-       toggling at a 1.1 V layer, so that crossing gives no value.
-       STARTUP_CI
+     - ``signoff sim signoff/glass_ladder.toml unit_powerup --corner
+       ss_cold`` on the files of commit 6f23eb7: no edge lost after the
+       ramp, 13 lost during it (a scratch copy with the old bias: 13
+       after, 50 during).  ``signoff sim sweep/crossings.toml
+       unit_powerup`` on the same files: none lost after the ramp at 27 of
+       28 crossings, and at most 13 during it (ss, 4.3 V, -20 C); at sf,
+       -20 C the bench's kit flip-flop stops toggling with its layer at
+       1.1 V, so that crossing gives no value (the shifters are not
+       reached).
+       ``.ci/run`` on commit 6f23eb7: startup settles at once (0 us) at
+       every corner, peak 1.457 V (ss_hot) to 1.635 V (ff_hot), 1.459 V
+       at ss_cold; ``chain_errors_power_up`` 0 at ss_cold.  The shifters'
+       bias raised the controller power at tt from 178 to 244 uW and the
+       shifter's edge energy to 83-124 fJ (``ls_energy``, on
+       ``signoff/pending``).
    * - C-2
      - low
      - With 2 mV of overdrive at ss_cold, the comparator's own output
@@ -235,4 +250,6 @@ same commit.
        devices M17 and M21 at W 1 um.  dr3_shift at every corner (row
        ``held_level``).
      - ``signoff sim signoff/glass_ladder.toml dr3_shift --corner
-       ss_cold``: no mismatch in 82 instants (58 trips).  HELD_CI
+       ss_cold`` on the files of commit 6f23eb7: no mismatch in 82
+       instants (58 trips).  ``.ci/run`` on
+       commit 6f23eb7: none at any corner; cmp_delay 1.05 to 2.03 ns.

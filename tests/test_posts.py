@@ -207,23 +207,19 @@ def test_chain_fails_on_bad_input(tmp_path, case):
 # unit_powerup_post: edges lost after the input ramp (the row) and during it
 # ----------------------------------------------------------------------------
 
-def test_powerup_counts_the_ramp_apart(tmp_path):
+@pytest.mark.parametrize("case,after,during", [
     # layer 3's P shifter loses two edges during the ramp; an output 0.9 ns
     # after a line edge 0.5 ns before the ramp's end is that edge's answer
-    result, figures = run_post("unit_powerup_post.py", "powerup_ramp_missed.dat",
-                               "unit_powerup.dat", tmp_path)
+    ("powerup_ramp_missed.dat", 0, 2),
+    # the same shifter loses two edges after the ramp
+    ("powerup_after_missed.dat", 2, 0),
+])
+def test_powerup_counts_the_ramp_apart(tmp_path, case, after, during):
+    result, figures = run_post("unit_powerup_post.py", case, "unit_powerup.dat", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["ls_errors_powerup"] == 0
-    assert figures["ls_errors_ramp"] == 2
+    assert figures["ls_errors_powerup"] == after
+    assert figures["ls_errors_ramp"] == during
     assert figures["ls_delay_powerup_ns"] == pytest.approx(0.95, abs=0.01)
-
-
-def test_powerup_counts_edges_lost_after_the_ramp(tmp_path):
-    result, figures = run_post("unit_powerup_post.py", "powerup_after_missed.dat",
-                               "unit_powerup.dat", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures["ls_errors_powerup"] == 2
-    assert figures["ls_errors_ramp"] == 0
 
 
 @pytest.mark.parametrize("case", [None, "garbled_nan.dat", "chain_low.dat"])

@@ -6,7 +6,7 @@ S {}
 E {}
 T {gl_ls: capacitor-coupled set/reset level shifter} 0 -1000 0 0 0.4 0.4 {}
 T {Rising S or R couples a positive pulse into XS or XR, which turns on the set or reset pull-down and flips the latch.} 0 -950 0 0 0.25 0.25 {}
-T {XS and XR rest at VB, one lvt threshold at a low current density (MB), so a pulse of a few hundred mV is enough at every corner and layer voltage.} 0 -920 0 0 0.25 0.25 {}
+T {XS and XR rest at VB, one lvt threshold at a low current density (MB), so a pulse of a few hundred mV is enough at every corner and layer voltage. A layer that moves up under CS and CR pulls VB down; MPB's current lifts it back.} 0 -920 0 0 0.25 0.25 {}
 T {A falling edge drives XS or XR below VB and nothing flips. With complementary S and R the two pulses into VB cancel.} 0 -890 0 0 0.25 0.25 {}
 T {The restore resistors return XS and XR to VB (tau about 1 ns); a 5 V/us common-mode slew moves them by a few mV.} 0 -860 0 0 0.25 0.25 {}
 T {The latch has no reset: its state at power-up is undefined, so the parent initialises LQ and LQB (.ic).} 0 -830 0 0 0.25 0.25 {}

@@ -25,38 +25,40 @@ cycle, and each trip gives one more unit a toggle (hybrid single-bound control).
 The table below gives the figures of the specification's rows at the typical
 corner (tt: 4.5 V, 27 C) and the worst of the five corners.  They were printed
 by `.ci/run` (`signoff run signoff/glass_ladder.toml`) on a clean clone of
-commit 9d5e400, from transistor-level simulation of the whole macro with
+commit 6f23eb7, from transistor-level simulation of the whole macro with
 the drawn core (gl_cmp, gl_trim, gl_ls) taken from its C-only extraction and
 every other block from its schematic; every run writes its figures to
 `build/signoff/glass_ladder/spec/values.csv`.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.396 V | 1.367 V (ss_hot) | met |
-| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 9.2 mV | 41.8 mV (ff_hot) | met |
-| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 58.5 % | 49.5 % (ss_hot) | met |
-| trim_threshold after trim, 20 samples (trim) | 1.385 to 1.415 V | 1.3981 to 1.4021 V | 1.3973 and 1.4032 V (ff_hot) | met |
-| trim_before, reported (trim) | none | 1.3795 to 1.4224 V | 1.3779 to 1.4226 V (ff_hot) | reported |
+| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.396 V | 1.366 V (ss_hot) | met |
+| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 8.1 mV | 40.0 mV (ff_hot) | met |
+| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 57.2 % | 49.3 % (ss_hot) | met |
+| trim_threshold after trim, 20 samples (trim) | 1.385 to 1.415 V | 1.3981 to 1.4020 V | 1.3966 V (ff_hot) and 1.4034 V (ff_cold) | met |
+| trim_before, reported (trim) | none | 1.3748 to 1.4135 V | 1.3745 to 1.4141 V (ff_hot) | reported |
 | cmp_delay at 10 mV, layer at 1.32 V (cmpdelay, extracted core) | ≤ 3 ns | 1.42 ns | 2.03 ns (ss_cold) | met |
-| startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | 0 µs at four corners; no value at ss_cold (layer 1 at 0.93 V at the end) | missed at ss_cold, open |
-| startup_peak (startup) | ≤ 1.95 V | 1.607 V | 1.641 V (ff_hot); no value at ss_cold | missed at ss_cold, open |
-| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 178 µW | tt only | met |
+| startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | 0 µs at every corner | met |
+| startup_peak (startup) | ≤ 1.95 V | 1.561 V | 1.635 V (ff_hot) | met |
+| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 244 µW | tt only | met |
 | model_agreement (model) | ≤ 20 mV | not built | | open |
 
-The macro does not start at ss_cold: with layer 1 near 1.1 V during the
-input ramp the drawn shifters miss their edges, the layers do not even out,
-and layer 1 ends at 0.93 V
-(`doc/failures/startup-ss-cold.md`).  Both startup rows stand open on
-`signoff/pending` until that is fixed.  The stretch row of 30 mV ripple is missed at ff_hot (41.8 mV) and met at the
-other corners.  The controller power at balanced loads splits into 57 µW of
-logic and clock buffers, 53 µW of comparators, 40 µW of shifters (their bias
-included) and 28 µW of strings; the phase generators are idle because no unit
-toggles.  At tt layer 1 sees 2.31 unit toggles a cycle with a proactive group
+The macro starts at every corner since commit 6f23eb7: on 9d5e400 it did not
+start at ss_cold, because the input ramp pulled the bias node of the upper
+layers' shifters down and their bias current, 0.02 µA there, could not lift
+it back; the shifter's bias is now an lvt device with 11 times that current
+(`doc/failures/startup-ss-cold.md`, review entry C-1).  The controller power
+rose with it from 178 to 244 µW, the shifters' share from 40 to 105 µW.  The stretch row of 30 mV
+ripple is missed at ff_hot (40.0 mV) and met at the other corners.  The
+controller power at balanced loads splits into 57 µW of logic and clock
+buffers, 54 µW of comparators, 105 µW of shifters (their bias included) and
+28 µW of strings; the phase generators are idle because no unit toggles.
+At tt layer 1 sees 2.31 unit toggles a cycle with a proactive group
 of 2 units.  At tt the loop has more than one limit cycle (section 10): 1.2 µs of
 the same stimulus gave 21 mV of ripple without `bypass` and 9 mV with it.
 The project's own rows (each loaded layer alone, RST_N released under load,
 the held comparator level, the ramp trip, the unit toggle energy, the drive
-chain of the shifters with mismatch, the trim range and the crossings of
+chain of the shifters with mismatch and during power-up, the trim range and the crossings of
 finding R3-1) are given with their figures in the review table,
 `doc/design_review.rst`.
 
@@ -132,13 +134,13 @@ SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells by `synth/`.
 The core is drawn in Magic Tcl, one short script a cell (`layout/`), each
 cell in its own deep n-well so that one layout serves every layer.  The table
 below gives each cell's area as `signoff run` of its configuration printed it
-on commit 9d5e400.
+on commit 6f23eb7.
 
 | cell | area | drawn |
 |---|---|---|
 | gl_cmp | 2166 µm² | input pair as one row of eight lvt fingers (W 1.5 µm, L 1 µm) in common centroid, A A B B B B A A, with a dummy at each end; the reference network from the string's own units (twelve L = 5 µm resistors, twenty 4.83 µm MIM units); X1/X2, OP/ON and DP/DN routed as mirror images |
 | gl_trim | 5977 µm² | 64 identical res_high_po units in one row (62 in the string, a dummy at each end), the string's parts placed round the fine section's centroid; the lvt selector; the divider's 11 and 9 equal MIM units |
-| gl_ls | 677 µm² | restore resistors of nine segments, mirrored, under the two equal MIM coupling capacitors; the rows mirrored about the centre line, the latch packed in the middle |
+| gl_ls | 689 µm² | restore resistors of nine segments, mirrored, under the two equal MIM coupling capacitors; the rows mirrored about the centre line, the latch packed in the middle; the lvt bias device (W 0.84 µm, L 20 µm) along the top |
 
 Each cell has a configuration of kind analog (`signoff/gl_cmp.toml`,
 `gl_trim.toml`, `gl_ls.toml`) at the five corners and the crossing of finding
@@ -194,87 +196,93 @@ with the highest.  `make crossings` (`sweep/crossings.toml`, outside CI) runs
 each block's shortest bench and 1.2 µs of the load1 stimulus once at every
 crossing that the specification's ranges allow: ss and ff at 4.3 and 4.7 V,
 at -20, 27 and 100 C, each with res and cap low and high, and sf and fs at
-both temperatures for the comparator, shifter and phase generator.  Its table,
-`doc/crossings.md`, was made on commit 8a00079 with the drawn core extracted,
-and every row holds at all 28 crossings.  The only failure found outside the
-locked corners, the shifter at slow transistors with low passives below
-100 C (finding R3-1), was fixed before the sweep; its cases stand as rows of
-the macro's configuration.
+both temperatures for the comparator, shifter and phase generator, and
+since commit 6f23eb7 the shifters' power-up bench.  Its table,
+`doc/crossings.md`, was made on commit 6f23eb7 with the drawn core extracted
+(`tools/crossing_table.py`), with the power-up row from a later `signoff sim
+sweep/crossings.toml unit_powerup` on commit 9cbb5d6, and every row holds at
+every crossing that it names.  The power-up row leaves out sf at -20 C,
+where the unit stage's kit flip-flop stops toggling with its layer at 1.1 V.
+The only failure found outside the locked corners, the shifter at slow
+transistors with low passives below 100 C (finding R3-1), was fixed before
+the first sweep (commit 8a00079); its cases stand as rows of the macro's
+configuration.
 
 ## 9. Run times
 
 The table below is the run table that `.ci/run` printed on a clean clone of
-commit 9d5e400 (`python3 tools/run_table.py build/signoff/NAME`): each
+commit 6f23eb7 (`python3 tools/run_table.py build/signoff/NAME`): each
 run's wall time on one core, from the first and last file times of its
 folder, with 8 cores shared by the runs.  The trim bench runs one ngspice
 session a mismatch sample.
 
 ```
 bench        corner   runs longest min  core min
-alone        ff_cold     1        19.7      19.7
-alone        ff_hot      1        16.8      16.8
-alone        ss_cold     1        18.0      18.0
-alone        ss_hot      1        18.7      18.7
-alone        tt          1        18.1      18.1
-balanced     tt          1        14.4      14.4
-cmpdelay     ff_cold     1         0.3       0.3
+alone        ff_cold     1        21.7      21.7
+alone        ff_hot      1        18.5      18.5
+alone        ss_cold     1        20.0      20.0
+alone        ss_hot      1        17.7      17.7
+alone        tt          1        18.6      18.6
+balanced     tt          1        14.3      14.3
+cmpdelay     ff_cold     1         0.2       0.2
 cmpdelay     ff_hot      1         0.3       0.3
 cmpdelay     ss_cold     1         0.3       0.3
-cmpdelay     ss_hot      1         0.2       0.2
-cmpdelay     tt          1         0.3       0.3
-dr3_shift    ff_cold     1         0.7       0.7
-dr3_shift    ff_hot      1         0.7       0.7
-dr3_shift    ss_cold     1         0.7       0.7
-dr3_shift    ss_hot      1         0.7       0.7
-dr3_shift    tt          1         0.7       0.7
-dr4_ramp     ff_cold     1         9.1       9.1
-dr4_ramp     ff_hot      1         8.2       8.2
-dr4_ramp     ss_cold     1         9.4       9.4
-dr4_ramp     ss_hot      1         7.6       7.6
-dr4_ramp     tt          1         8.2       8.2
-load1        ff_cold     1        43.2      43.2
-load1        ff_hot      1        34.4      34.4
-load1        ss_cold     1        26.4      26.4
-load1        ss_hot      1        36.1      36.1
-load1        tt          1        33.5      33.5
-load1_short  ss_cold_vdd_4.5    1        14.6      14.6
-load1_short  ss_cold_vdd_4.7    1        16.6      16.6
-load1_short  ss_hot_temp_-20_vdd_4.5    1        17.0      17.0
-load1_short  ss_hot_temp_27_vdd_4.5    1        16.8      16.8
-reset        ff_cold     1        30.6      30.6
-reset        ff_hot      1        25.2      25.2
-reset        ss_cold     1        19.8      19.8
-reset        ss_hot      1        26.0      26.0
-reset        tt          1        24.6      24.6
-startup      ff_cold     1        25.3      25.3
-startup      ff_hot      1        23.3      23.3
-startup      ss_cold     1        12.0      12.0
-startup      ss_hot      1        27.7      27.7
-startup      tt          1        23.3      23.3
-trim         ff_cold    20         0.9      14.7
-trim         ff_hot     20         0.8      14.6
-trim         ss_cold    20         0.8      15.3
-trim         ss_hot     20         0.9      15.5
-trim         tt         20         1.0      16.3
-trim_range_down ff_hot      1         0.6       0.6
-trim_range_down ss_cold     1         0.7       0.7
-trim_range_down tt          1         0.7       0.7
-trim_range_up ff_hot      1         0.7       0.7
-trim_range_up ss_cold     1         0.7       0.7
-trim_range_up tt          1         0.7       0.7
-unit_chain   ff_hot     20         0.7      13.9
-unit_chain   ss_cold    20         0.8      12.9
-unit_chain   ss_hot_temp_-20   20         0.8      13.8
-unit_energy  ff_hot      1         1.5       1.5
-unit_energy  ss_cold     1         1.9       1.9
-unit_energy  ss_hot      1         1.7       1.7
-unit_energy  tt          1         1.7       1.7
-all                    210                 757.2
+cmpdelay     ss_hot      1         0.3       0.3
+cmpdelay     tt          1         0.2       0.2
+dr3_shift    ff_cold     1         0.6       0.6
+dr3_shift    ff_hot      1         0.5       0.5
+dr3_shift    ss_cold     1         0.6       0.6
+dr3_shift    ss_hot      1         0.6       0.6
+dr3_shift    tt          1         0.5       0.5
+dr4_ramp     ff_cold     1         7.7       7.7
+dr4_ramp     ff_hot      1         6.6       6.6
+dr4_ramp     ss_cold     1         8.0       8.0
+dr4_ramp     ss_hot      1         7.2       7.2
+dr4_ramp     tt          1         7.4       7.4
+load1        ff_cold     1        44.1      44.1
+load1        ff_hot      1        33.9      33.9
+load1        ss_cold     1        27.4      27.4
+load1        ss_hot      1        30.6      30.6
+load1        tt          1        34.8      34.8
+load1_short  ss_cold_vdd_4.5    1        12.6      12.6
+load1_short  ss_cold_vdd_4.7    1        13.2      13.2
+load1_short  ss_hot_temp_-20_vdd_4.5    1        14.5      14.5
+load1_short  ss_hot_temp_27_vdd_4.5    1        13.6      13.6
+reset        ff_cold     1        30.1      30.1
+reset        ff_hot      1        23.1      23.1
+reset        ss_cold     1        21.0      21.0
+reset        ss_hot      1        22.6      22.6
+reset        tt          1        24.8      24.8
+startup      ff_cold     1        24.3      24.3
+startup      ff_hot      1        22.5      22.5
+startup      ss_cold     1        26.8      26.8
+startup      ss_hot      1        25.8      25.8
+startup      tt          1        22.9      22.9
+trim         ff_cold    20         1.0      16.3
+trim         ff_hot     20         0.9      14.2
+trim         ss_cold    20         1.0      18.6
+trim         ss_hot     20         0.9      16.5
+trim         tt         20         1.0      18.8
+trim_range_down ff_hot      1         0.5       0.5
+trim_range_down ss_cold     1         0.6       0.6
+trim_range_down tt          1         0.6       0.6
+trim_range_up ff_hot      1         0.6       0.6
+trim_range_up ss_cold     1         0.6       0.6
+trim_range_up tt          1         0.5       0.5
+unit_chain   ff_hot     20         0.9      11.0
+unit_chain   ss_cold    20         0.5       8.7
+unit_chain   ss_hot_temp_-20   20         0.6      10.1
+unit_energy  ff_hot      1         1.6       1.6
+unit_energy  ss_cold     1         2.1       2.1
+unit_energy  ss_hot      1         1.8       1.8
+unit_energy  tt          1         2.2       2.2
+unit_powerup ss_cold     1         1.6       1.6
+all                    211                 747.0
 ```
 
-The drawn cells' configurations took 10 s (gl_cmp), 16 s (gl_ls) and 9 s
-(gl_trim), and the macro's 97 min, so `signoff run` of every configuration
-took 97 min on 8 cores and the whole `.ci/run` 98 min, with 757 one-core
+The drawn cells' configurations took 12 s (gl_cmp), 19 s (gl_ls) and 10 s
+(gl_trim), and the macro's 95 min, so `signoff run` of every configuration
+took 96 min on 8 cores and the whole `.ci/run` 97 min, with 747 one-core
 minutes.  Both are over the 40 min and 280 one-core minutes that CI should
 take; the whole-macro benches alone take about 580 of those minutes.  The three
 attempts to cut them are recorded in `doc/failures/macro-runtime.md` and
@@ -291,6 +299,11 @@ attempts to cut them are recorded in `doc/failures/macro-runtime.md` and
 - Only the core is drawn (gl_cmp, gl_trim, gl_ls); the power stage, phase
   generators and controller are simulated from their schematics and
   synthesised netlist.
+- While the input still ramps up at slow, cold transistors, the shifters of
+  the upper layers lose edges (13 in the unit_powerup bench at ss_cold,
+  none from 0.9 µs, 0.15 µs after the unit starts toggling): the ramp pulls their
+  bias node down through the coupling capacitors, and the bias lifts it
+  back.  Start-up settles at once all the same (section 1).
 - At tt the loop has more than one limit cycle, and a change of the
   simulator's time steps can move the run from one to another (layer 1's
   ripple 9 or 21 mV, `doc/failures/macro-runtime.md`).

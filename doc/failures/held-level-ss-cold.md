@@ -40,8 +40,9 @@ cell's area is unchanged at 2166.2 um2); DRC and LVS pass.  With the
 widened devices in the extracted cell the same scratch deck gave no
 mismatch in 82 instants (58 trips, against 59), and `signoff sim
 signoff/glass_ladder.toml dr3_shift --corner ss_cold` gave
-`dr3_mismatches = 0` (82 instants, 58 trips).  The row is off
-`signoff/pending`; the other corners are checked by the whole run.
+`dr3_mismatches = 0` (82 instants, 58 trips).  `.ci/run` on commit
+6f23eb7 gave no mismatch at any corner and cmp_delay 1.05 to 2.03 ns (as
+before); the row is off `signoff/pending`.
 
 This is a race between two readers of one undecided evaluation, so widening
 the latch's inputs narrows the window of pulses that flip one reader and not

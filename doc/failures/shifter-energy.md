@@ -25,4 +25,11 @@ then takes 0.64 ns at ss_cold against the 0.6 ns row.  Not kept.  A smaller
 coupling capacitor would take margin from the set (the shifter fails below
 about 3 fF at ss, -20 C and a 1.2 V layer), so it was not tried.
 
+Later, for start-up at ss_cold, the bias device became an lvt pfet of
+W 0.84 L 20 with eleven times the current at ss, -20 C
+(`doc/failures/startup-ss-cold.md`): the block bench now gives 83 to 124 fJ
+an edge (`.ci/run` on commit 6f23eb7), 71 to 93 fJ before.  The static bias
+is a larger share of an edge's energy than before, and the start-up margin
+is not given back for it.
+
 The item stays on `signoff/pending`.

@@ -41,8 +41,10 @@ shifter 0.225 V below its VLO, rising at about 0.7 V/us.  A phase-line
 pulse then lifts XS or XR only to 0.67-0.74 V above VLO, too little for a
 set or reset device to pull down the latch node against its pull-up: at
 0.844 us XR of the layer-2 shifter reached 0.736 V and LQ stayed at
-1.109 V.  The schematic cell was just as low (VB 0.10 V above VLO at
-0.84 us) and lost resets too, but squeaked through on its smaller loads.
+1.109 V.  The schematic cell's VB was as low (0.10 V above VLO at 0.84 us) and its
+layer-2 shifter lost a reset at 0.873 us as well, yet that deck started
+(layers 1.41, 1.44 and 1.45 V at 1.2 us): the schematic had no margin
+either.
 With the upper shifters stuck, the layers could not even out, layer 1 sank
 below the 1.09 V at which the layer-1 clock buffer still swings, and
 nothing recovered.
@@ -60,17 +62,29 @@ Fix: MPB is an lvt pfet of W 0.84 L 20 (layout/gl_ls.tcl, xschem/gl_ls.sch):
 1.5 V (0.24 uA before), 3.9 uA at ff, -20 C and 1.95 V (0.88 uA before).
 Each figure is an operating point of MPB into the six MB fingers.  Attempts:
 
-| MPB | bias at ss, -20 C, 1.1 V | unit_powerup at ss_cold: edges lost during / after the ramp | scratch start-up at ss_cold, layers at 1.0 us |
+| MPB | bias at ss, -20 C, 1.1 V | unit_powerup at ss_cold: edges lost during / after the ramp | start-up at ss_cold |
 |---|---|---|---|
-| pfet_01v8 W 0.42 L 20 (before) | 0.023 uA | 50 / 13 | 1.14, 1.39, 1.77 V; no start |
-| pfet_01v8_lvt W 0.42 L 20 | 0.124 uA | 32 / 1 | 1.405, 1.404, 1.490 V |
-| pfet_01v8_lvt W 0.84 L 20 (kept) | 0.248 uA | 13 / 0 | SCRATCH_W84 |
+| pfet_01v8 W 0.42 L 20 (before) | 0.023 uA | 50 / 13 (1.0 to 1.1 us) | no start: layers 1.14, 1.39, 1.77 V at 1.0 us (.ci/run on 9d5e400 and the scratch deck) |
+| pfet_01v8_lvt W 0.42 L 20 | 0.124 uA | 32 / 1 (1.0 to 1.1 us) | starts: layers 1.405, 1.404, 1.490 V at 1.0 us (scratch deck); settle 0 us, peak 1.491 V (`signoff sim` of the startup bench) |
+| pfet_01v8_lvt W 0.84 L 20 (kept) | 0.248 uA | 13 / 0 (1.0 to 1.2 us) | starts: settle 0 us, peak 1.459 V (.ci/run on 6f23eb7) |
+
+The unit_powerup figures of the first two rows come from the bench's
+first form, which ran to 1.1 us, on the cell extracted with the first lvt
+bias (`build/prof/pu`) and on a scratch copy of it with MPB's model set
+back to pfet_01v8 (`build/prof/pu_old`); the third from `signoff sim
+signoff/glass_ladder.toml unit_powerup --corner ss_cold` on the files of
+commit 6f23eb7.  The scratch
+start-up of the first lvt row is the 1.6 us deck with MPB's model changed
+in the extracted cell (`build/prof/st_lvt20`).
 
 The first lvt attempt started the macro but still lost an edge after the
 ramp in the unit bench, with the layer-3 shifters recovering only at the
-ramp's end; twice the current recovers them 0.1 us after the logic starts.
-The cost: by those operating points the 28 shifters draw about 45 uW more
-at tt (ctrl_power: CTRL_POWER), gl_ls
+ramp's end (1.0 us); twice the current recovers them by 0.9 us, 0.15 us after
+the unit starts toggling.
+The cost: at balanced loads at tt the 28 shifters draw 105 uW where they
+drew 40 uW, and ctrl_power is 244 uW (178 uW before, limit 300 uW; .ci/run on
+6f23eb7); load1's efficiency at tt fell from 58.5 to
+57.2 %, and at ss_hot, the worst corner, from 49.5 to 49.3 %; gl_ls
 takes 83 to 124 fJ an edge in its block bench where it took 71 to 93 fJ
 (`ls_energy`, on `signoff/pending`), and the cell is 0.42 um taller
 (688.97 um2, from 677.31).  `signoff run signoff/gl_ls.toml` passes
@@ -78,5 +92,7 @@ takes 83 to 124 fJ an edge in its block bench where it took 71 to 93 fJ
 
 The case stands as a row: `chain_errors_power_up` (bench unit_powerup at
 ss_cold) holds every shifter edge after the ramp; the edges lost during the
-ramp are printed (`ls_errors_ramp`).  The startup rows at ss_cold:
-STARTUP_ROWS.
+ramp are printed (`ls_errors_ramp`).  `.ci/run` on commit 6f23eb7: startup
+settles at once at every corner (peak 1.459 V at ss_cold, 1.635 V at worst,
+ff_hot), `chain_errors_power_up` is 0, and every shifter row of unit_chain
+holds with 20 samples; the startup rows are off `signoff/pending`.
