@@ -5,8 +5,10 @@
 * ============================================================================
 * Start-up at slow, cold transistors passes through a state in which layer 1
 * stands near 1.1 V while the input is still ramping: layers 2 and 3 take
-* the rest and move up at about 1.5 V/us.  The unit's phase lines must then
-* already reach every switch (doc/failures/startup-ss-cold.md).  Every node
+* the rest (in the macro at ss_cold they grew at about 1.3 and 2.9 V/us from
+* 0.8 to 1 us; here each grows at half the input's rate, 2.15 V/us at
+* 4.3 V).  The unit's phase lines must then already reach every switch
+* (doc/failures/startup-ss-cold.md).  Every node
 * starts at 0; the input ramps to vdd in 1 us as in the startup bench; layer
 * 1 follows a third of it up to 1.1 V and stays there; layers 2 and 3 share
 * the rest.  The unit flip-flop leaves reset at 0.75 us (layer 1 at 1.07 V)
