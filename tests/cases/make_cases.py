@@ -229,9 +229,10 @@ def level(t, edges, edge_time=0.1e-9):
     return value
 
 
-def chain(name, layer1, dead, p_delays, q_delays, skipped=None, changes=None, stop=105e-9,
-          header=None):
-    """Phase changes every 10 ns from 22 ns (or at `changes`, up to `stop`): P
+def chain(name, layer1, dead, p_delays, q_delays, skipped=None, changes=None, begin=0.0,
+          end=105e-9, header=None):
+    """Phase changes every 10 ns from 22 ns (or at `changes`, rows from `begin`
+    to `end`): P
     and Q swap with `dead` between one line falling and the other rising.  The
     shifters of layer k follow P and Q after p_delays[k] and q_delays[k];
     `skipped` = (layer, index) holds that P shifter low from the given P rising
@@ -250,12 +251,12 @@ def chain(name, layer1, dead, p_delays, q_delays, skipped=None, changes=None, st
             q_edges.append((when + dead, True))
     q_start = [(0.0, True)] + q_edges
     # 1 ns steps, and 10 ps steps near every edge
-    grid = set(round(k * 1e-9, 15) for k in range(int(round(stop / 1e-9)) + 1))
+    grid = set(round(k * 1e-9, 15) for k in range(int(round(begin / 1e-9)), int(round(end / 1e-9)) + 1))
     for when, _ in p_edges + q_edges:
         for k in range(-10, 70):
             grid.add(round(when + k * 10e-12, 15))
     rows = []
-    for t in sorted(g for g in grid if 0.0 <= g <= stop):
+    for t in sorted(g for g in grid if begin <= g <= end):
         p = level(t, p_edges)
         q = level(t, q_start)
         row = [t, rails[1], rails[2], rails[3], 0.0, layer1 * p, layer1 * q]
@@ -311,17 +312,18 @@ if __name__ == "__main__":
     # Q turns on 0.3 ns before P turns off: the switches of every bridge overlap
     chain("chain_nom_overlap.dat", 1.5, -0.3e-9, [0.20e-9, 0.25e-9, 0.30e-9], [0.20e-9, 0.22e-9, 0.24e-9])
     chain("chain_low.dat", 1.2, 1.2e-9, [0.30e-9, 0.35e-9, 0.40e-9], [0.30e-9, 0.32e-9, 0.34e-9])
-    # unit_powerup: layer 1 at 1.1 V, phase changes every 10 ns from 0.8295 us,
+    # unit_powerup: layer 1 at 1.1 V, phase changes every 10 ns from 0.9295 us,
     # one of them 0.5 ns before the ramp's end at 1 us, whose layer-1 P or Q
-    # shifter answers 0.9 ns later, inside the window
-    powerup_changes = [0.8295e-6 + 10e-9 * k for k in range(37)]
+    # shifter answers 0.9 ns later, inside the window; rows from 0.92 us only,
+    # since the post reads nothing before the unit toggles
+    powerup_changes = [0.9295e-6 + 10e-9 * k for k in range(17)]
     powerup_delays = ([0.90e-9, 0.30e-9, 0.30e-9], [0.90e-9, 0.30e-9, 0.30e-9])
     # layer 3's P shifter misses the third P rise and the fall after it during
     # the ramp: two edges lost during the ramp, none after it
     chain("powerup_ramp_missed.dat", 1.1, 1.2e-9, *powerup_delays, skipped=(2, 4),
-          changes=powerup_changes, stop=1.2e-6, header=POWERUP_HEADER)
+          changes=powerup_changes, begin=0.92e-6, end=1.1e-6, header=POWERUP_HEADER)
     # the same shifter misses the P rise at 1.0495 us and the fall after it:
     # two edges lost after the ramp, none during it
-    chain("powerup_after_missed.dat", 1.1, 1.2e-9, *powerup_delays, skipped=(2, 22),
-          changes=powerup_changes, stop=1.2e-6, header=POWERUP_HEADER)
+    chain("powerup_after_missed.dat", 1.1, 1.2e-9, *powerup_delays, skipped=(2, 12),
+          changes=powerup_changes, begin=0.92e-6, end=1.1e-6, header=POWERUP_HEADER)
     garbled()
