@@ -20,8 +20,10 @@ ALL        := tt,$(OTHERS)
 SEEDS      ?= 20
 SEED       ?= 7
 JOBS       ?= 4
+comma      := ,
+space      := $(subst ,, )
 
-.PHONY: all build netlists layouts core crossings pictures logic-test test typ corners mismatch trim \
+.PHONY: all build netlists layouts core crossings pictures logic-test logic-model test typ corners mismatch trim \
         signoff clean
 
 all: build
@@ -71,10 +73,30 @@ $(NETLIST)/gl_ctrl.spice: $(BUILD)/synth/gl_ctrl.json synth/gl_ctrl_spice.py
 	$(PYTHON) synth/gl_ctrl_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
 # ----------------------------------------------------------------------------
+# Controller: stock OpenROAD flow to a routed layout
+# ----------------------------------------------------------------------------
+# Every run starts from an empty $(BUILD)/flow and prints the routing
+# violations and each corner's worst slack.
+.PHONY: flow
+flow:
+	flow/flow.sh $(BUILD)/flow
+	$(PYTHON) flow/figures.py $(BUILD)/flow
+
+# ----------------------------------------------------------------------------
 # Tests: measurement code and the controller's benches
 # ----------------------------------------------------------------------------
-test: logic-test
+test: logic-test logic-model
 	$(PYTHON) -m pytest -q tests
+
+# The logic's three benches as signoff runs them: the RTL bench, the reset
+# test on the synthesised netlist and the bench around the model at tt; any
+# failure count other than 0 fails the target.
+logic-model: build
+	@mkdir -p $(BUILD)/logic
+	signoff sim $(CONFIG) logic --corner tt | tee $(BUILD)/logic/signoff.log
+	@for figure in logic_rtl_failures logic_gate_failures logic_model_failures; do \
+	  grep -Eq "\b$$figure=0(,|$$)" $(BUILD)/logic/signoff.log \
+	    || { echo "logic-model: $$figure is not 0"; exit 1; }; done
 
 logic-test: $(BUILD)/synth/gl_ctrl.json
 	@mkdir -p $(BUILD)/logic
@@ -114,6 +136,39 @@ crossings: build
 	mv $(BUILD)/crossings.commit $(BUILD)/signoff/crossings/commit
 	$(PYTHON) tools/crossing_table.py sweep/crossings.toml build/signoff/crossings > $(BUILD)/crossings.md
 	mv $(BUILD)/crossings.md doc/crossings.md
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# make model CORNER=ss_cold characterises the blocks at the corner, runs the
+# model and 0.6 us of the load1 stimulus on transistors, and prints both.
+# make model-records runs the model bench at tt and ss_cold and then the
+# long records on their parameters into doc/model/.
+CORNER         ?= tt
+RECORD_CORNERS := tt ss_cold
+MODEL_RUNS     := $(BUILD)/signoff/glass_ladder.sim.model/spec/model
+
+.PHONY: model model-records
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-records: build
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) -j 2
+	$(PYTHON) tools/model_records.py --commit $$(git rev-parse --short HEAD) --out doc/model \
+	  $(foreach corner,$(RECORD_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/params.txt)
+
+# ----------------------------------------------------------------------------
+# Datasheet from the last sign-off run
+# ----------------------------------------------------------------------------
+# COMMIT is the commit that build/signoff was run on; the generator checks it
+# against the run's inputs.  DATASHEET_FLAGS=--without-model while the model's
+# records do not exist.
+COMMIT          ?= $(shell git rev-parse --short HEAD)
+DATASHEET_FLAGS ?=
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py --commit $(COMMIT) $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf $(BUILD)

@@ -6,7 +6,7 @@ again against the specification before the first simulation (R2-1 to
 R2-3), and the first landed circuit was reviewed by running it outside the
 locked corners (R3-1).  The crossing sweep that R3-1 asked for is entry X-1.
 The sign-off of the drawn core on commit 9d5e400 found two more (C-1 and
-C-2), both fixed since.
+C-2), both fixed since, and the controller's first flow run one more (L-1).
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the run or test that covers it with what that run showed.
 
@@ -106,7 +106,10 @@ same commit.
      - Measure a short run first, keep a run table (README), find the time
        in the decks (``doc/failures/macro-runtime.md``,
        ``doc/failures/block-runtime.md``); ``.ci/run`` prints each
-       configuration's wall time and run table.
+       configuration's wall time and run table.  The model's transistor
+       comparison is 0.6 us, not 1.2 us: at the 24 crossings of the sweep
+       on commit 6f23eb7 the minimum of the first 0.6 us lay within 1.5 mV
+       of the 1.2 us minimum (``doc/model.md``).
      - Open.  ``.ci/run`` took 98 min, ``signoff run`` of the macro 97 min
        on 8 cores and 757 one-core minutes, against 40 min and 280; three
        attempts are recorded, and the item is on ``signoff/pending`` as
@@ -253,3 +256,17 @@ same commit.
        ss_cold`` on the files of commit 6f23eb7: no mismatch in 82
        instants (58 trips).  ``.ci/run`` on
        commit 6f23eb7: none at any corner; cmp_delay 1.05 to 2.03 ns.
+   * - L-1
+     - medium
+     - The controller's first pass through the stock OpenROAD flow: at the
+       slow Liberty view (ss, -40 C, 1.28 V, the only one at or below
+       layer 1's 1.32 V floor) with a 5 % derate, setup fails by 6.96 ns.
+     - Cause: the comparator registers, taken on the falling edge, leave the
+       trip half a cycle, and the full-cycle paths need 13.9 ns at that view
+       (``doc/failures/ctrl-timing-slow.md``).  No fix yet; capturing on the
+       rising edge adds a cycle to the loop and moves every whole-macro row.
+       Rows ``flow_setup_slack_slow`` and the other flow rows
+       (``logic_flow`` bench).
+     - Open.  ``make flow`` on the working tree of commit 15dcdd8: no
+       routing violation, hold +2.52 ns (slow) and +0.26 ns (fast), setup
+       +1.46 ns (fast) and -6.96 ns (slow); on ``signoff/pending``.

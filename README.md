@@ -28,7 +28,9 @@ by `.ci/run` (`signoff run signoff/glass_ladder.toml`) on a clean clone of
 commit 6f23eb7, from transistor-level simulation of the whole macro with
 the drawn core (gl_cmp, gl_trim, gl_ls) taken from its C-only extraction and
 every other block from its schematic; every run writes its figures to
-`build/signoff/glass_ladder/spec/values.csv`.
+`build/signoff/glass_ladder/spec/values.csv`.  The model's two rows come
+from `signoff sim signoff/glass_ladder.toml model` at each corner on the
+model's commit (section 10).
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
@@ -41,7 +43,8 @@ every other block from its schematic; every run writes its figures to
 | startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | 0 µs at every corner | met |
 | startup_peak (startup) | ≤ 1.95 V | 1.561 V | 1.635 V (ff_hot) | met |
 | ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 244 µW | tt only | met |
-| model_agreement (model) | ≤ 20 mV | not built | | open |
+| model_agreement: model against transistors, layer 1 minimum on load1 (model) | ≤ 20 mV | 2.9 mV | 6.7 mV (ss_cold) | met |
+| eff_two_layers: 1 mA on two layers, worst pair (model, stretch) | ≥ 60 % | 74.4 % | 66.3 % (ss_hot) | met |
 
 The macro starts at every corner since commit 6f23eb7: on 9d5e400 it did not
 start at ss_cold, because the input ramp pulled the bias node of the upper
@@ -54,7 +57,7 @@ controller power at balanced loads splits into 57 µW of logic and clock
 buffers, 54 µW of comparators, 105 µW of shifters (their bias included) and
 28 µW of strings; the phase generators are idle because no unit toggles.
 At tt layer 1 sees 2.31 unit toggles a cycle with a proactive group
-of 2 units.  At tt the loop has more than one limit cycle (section 10): 1.2 µs of
+of 2 units.  At tt the loop has more than one limit cycle (section 14): 1.2 µs of
 the same stimulus gave 21 mV of ripple without `bypass` and 9 mV with it.
 The project's own rows (each loaded layer alone, RST_N released under load,
 the held comparator level, the ramp trip, the unit toggle energy, the drive
@@ -79,12 +82,21 @@ comparator's delay bench on the extracted core at every corner; `make
 pictures` draws the PNGs of section 6; `make crossings` runs the crossing
 sweep of section 8.
 
-The tests (measurement code on known waveforms, the controller's benches in
-Icarus Verilog and Verilator):
+The tests (measurement code on known waveforms, the model's equations, the
+controller's benches in Icarus Verilog and Verilator, and the controller's
+three benches as signoff runs them, the model characterised at tt):
 
     make test
 
-`.ci/run` installs the Python packages, runs both, and prints `signoff/pending`.
+`.ci/run` installs the Python packages, runs `make test` beside the sign-off
+of every configuration, and prints `signoff/pending`.
+
+The model, its records, the controller's flow and the datasheet:
+
+    make model CORNER=ss_cold     # block characterisation, model and transistors on load1
+    make model-records            # efficiency over load mixes, load-step histograms
+    make flow                     # gl_ctrl through the stock OpenROAD flow
+    make datasheet COMMIT=HASH    # doc/datasheet.md from the last sign-off run
 
 ## 3. Sign-off
 
@@ -93,9 +105,10 @@ figure against the locked rows of `signoff/glass_ladder.limits.toml`.  Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed stands on `signoff/pending`.
 
-Other tools: ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog,
-Verilator, Python 3 with NumPy and pytest, and the sky130A kit under
-`$PDK_ROOT`.
+Other tools: ngspice 45, xschem, Magic, netgen, KLayout, Yosys (with
+read_slang), Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, Python 3 with NumPy, matplotlib and pytest, and
+the sky130A kit under `$PDK_ROOT`.
 
 ## 4. Ports
 
@@ -178,6 +191,11 @@ waveforms that a deck writes and print each figure as `name = number`.
 | unit_energy | one unit with its shifters and phase generator, layers held | energy of a unit toggle, dead time, switch overlap |
 | dr3_shift | rail 2's string, comparator and down shifter at the stacked rails | held level against the comparator |
 | dr4_ramp | string, comparator and down shifter, the layer held 1.2 µs, then ramped through the threshold at -0.7, -0.1 and +0.7 V/µs; a fourth ramp at -0.03 V/µs gives the circuit's DC threshold | each trip against the DC threshold, beyond one sample of travel |
+| model | command: every block characterised at the corner, the real-number model built and run on the load1 stimulus, and 0.6 µs of the same stimulus on the transistors (section 10) | layer 1's minimum of both and their difference, the model's efficiency with two layers at 1 mA (worst pair) |
+| model_floor | command: the same characterisation and 3 µs of the model on load1 | the model's layer-1 floor |
+| logic | command: the controller's RTL bench and the same bench on the synthesised netlist in Icarus (the reset test fails on any unknown output), and the self-checking bench around the model | failed checks of each |
+| logic_flow | command: the stock OpenROAD flow on gl_ctrl (section 11) | routing violations, setup and hold slack at the slow and fast views |
+| cmp_noise | the extracted gl_cmp and gl_trim at the start of an evaluation, `.noise` over 1 Hz to 1/(2 t) of its delay | the comparator's noise at its input and at the layer, an estimate |
 
 The drawn cells' own configurations have one bench each: `gl_cmp_delay` (the
 comparator alone at 10 mV), `trim_lsb` (the string's steps at the layer) and
@@ -289,7 +307,94 @@ attempts to cut them are recorded in `doc/failures/macro-runtime.md` and
 `doc/failures/block-runtime.md`, and the item stands on `signoff/pending` as
 `runtime`.
 
-## 10. Known limits of this cut
+## 10. Model
+
+The real-number model (`model/gl_model.sv`, Verilator) holds the ladder's
+charge equations with the controller's RTL inside it unchanged; its
+equations, parameters and limits are in `doc/model.md`.  Each unit toggle
+settles a share alpha of every flying capacitor's error to the layer that it
+now spans, in one update a unit and phase; each layer integrates its 1 nF
+against its load; each comparator trips on its layer at the clock edge with
+its threshold and delay; each toggle draws its measured charge from the
+three layers, and the controller its idle and full-rate currents.  The model
+bench measures every parameter at the corner from block simulations of the
+netlist that the sign-off uses: one unit with its real drive chain (energy a
+toggle, transfer, switch timing), each rail's string, comparator and down
+shifter (threshold at code 8, delay at 10 mV, bias current), the synthesised
+controller (current at idle and full rate) and the flying capacitor.  It
+then runs the model and the transistors on the load1 stimulus; the
+transistor run is 0.6 µs long, which holds layer 1's minimum within 1.5 mV
+at every crossing of the sweep on commit 6f23eb7 (the plan's 1.2 µs would
+take about 15 min a corner).
+
+The self-checking bench around the model (`tb/gl_model_tb.sv`) loads each
+layer alone with 1 mA and then makes 200 random steps of every layer's load
+(0 to 2 mA, mismatch at most 1 mA); it checks every 0.5 ns that no layer
+falls below 1.32 V, every cycle that the group size is what K_up = 4 and
+K_down = 8 give from the held comparator levels, that each loaded layer
+makes the group grow and that it empties again, and that no unit toggles
+twice in a cycle.  The row `model_floor` holds the model's own floor at
+ss_hot, where the floor rests on the least conductance at the lowest input.
+
+`make model-records` writes the model's long records, `doc/model/efficiency.csv`
+(every mix of 0 to 1 mA a layer in quarter steps) and `doc/model/histogram.csv`
+(each layer's lowest level in every cycle of 1 ms of random load steps), at
+tt and ss_cold; the datasheet draws them.
+
+## 11. Controller flow
+
+`make flow` runs the controller (`rtl/gl_ctrl.sv`, the file that the macro
+benches synthesise) through the stock OpenROAD flow for sky130_fd_sc_hd
+(`flow/flow.sh`, `flow/config.mk`) into `build/flow/`, and `flow/figures.py`
+prints the routing violations and each view's worst slack; the `logic_flow`
+bench runs the same flow in its own folder.  The flow repairs and times at
+two Liberty views, both with a 5 % derate (`set_timing_derate -early 0.95
+-late 1.05`).  The slow view is ss at -40 C and 1.28 V, the kit's only view at
+or below layer 1's floor of 1.32 V (near this supply the cells are slower
+cold than hot).  The fast view is ff at -40 C and 1.95 V, because layer 1
+reaches 1.76 V at ff, -20 C while another layer is loaded alone and no layer
+may pass 1.95 V.
+
+The constraints in `flow/gl_ctrl.sdc` are listed in the table below.
+
+| port | constraint |
+|---|---|
+| CLK | 10 ns, driven by clkbuf_4 |
+| C1..C3 | arrive 1.05 to 3.6 ns after CLK rises (the comparator and down shifter at the fast and slow corners), taken on the falling edge |
+| RST_N, EN | asynchronous clears: released within 5 ns of the pin, no hold check |
+| ST0..ST3 | settled within 5 ns of CLK rising, 10 fF (gl_phase gates and wire) |
+| CMP1..CMP3 | 2 ns before the next CLK rise at the host, 20 fF |
+
+The block routes with no violation and meets hold at both views and setup at
+the fast one, but misses setup at the slow view by 6.96 ns (`make flow` on
+the working tree of commit 15dcdd8): the comparator registers, taken on the
+falling edge, leave the trip half a cycle, and the full-cycle paths need
+13.9 ns there.  The cause and the views around it are in
+`doc/failures/ctrl-timing-slow.md`; the row stands on `signoff/pending`.
+The flow takes about 3 min on two threads.
+
+## 12. Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a
+copy of the project, rebuilds and runs against the item named below; each
+patch's first lines say that it is a deliberate test bug.
+
+| fault | slip | caught by |
+|---|---|---|
+| ls_bias_gate_via_missing (`signoff/gl_ls.toml`) | the via that brings VLO to the gate of gl_ls's bias device left out of the layout | LVS of gl_ls (a floating gate) |
+| phase_delay_bypassed | gl_phase's P gate wired to the Q gate's own output, not the end of Q's delay line | row `unit_overlap`: both switches of a half-bridge conduct for 0.80 ns at ff_hot (1.12 ns at ss_cold); unit_chain's dead time falls to 0.07 to 0.17 ns at ss, -20 C with low passives |
+| flycap_multiplier_dropped | gl_flycap's MIM capacitor with its multiplier at 1, not 11 | row `model_floor`: the model, characterised on the faulty netlist, falls to 0.87 V at ss_hot |
+| ctrl_pointer_from_old | gl_ctrl's round-robin pointer stepped from its old value, not from the pick | `make logic-test` (FAIL round robin) |
+
+## 13. Datasheet
+
+`make datasheet COMMIT=HASH` writes `doc/datasheet.md` and its plots
+(`doc/datasheet/`) with `tools/datasheet.py` from the last sign-off run in
+`build/signoff/` (whose inputs must equal their files at HASH), the drawn
+cells' runs, the rows and the model's records.  Every figure is tagged
+model, schematic or extracted with its corner and run.
+
+## 14. Known limits of this cut
 
 - The p-well to deep n-well junction of every schematic leaf cell is a plain
   capacitor of the kit's junction value: the kit's `diode_pw2dn` card makes
