@@ -56,7 +56,8 @@ def model_bench(folder):
     model.parameters(folder)
     objects = os.path.join(folder, "tb_obj")
     command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wno-fatal", "-Wno-lint",
-               "-Wno-style", "--top-module", "gl_model_tb", "-Mdir", objects, "-o", "Vgl_model_tb",
+               "-Wno-style", "-I" + os.path.join(ROOT, "model"), "--top-module", "gl_model_tb", "-Mdir", objects,
+               "-o", "Vgl_model_tb",
                os.path.join(ROOT, "rtl/gl_ctrl.sv"), os.path.join(ROOT, "model/gl_model.sv"),
                os.path.join(ROOT, "tb/gl_model_tb.sv")]
     if run(command, folder, "model_tb_build").returncode != 0:

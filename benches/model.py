@@ -413,7 +413,8 @@ def build(folder):
     objects = os.path.join(folder, "obj")
     shutil.rmtree(objects, ignore_errors=True)
     command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wno-fatal", "-Wno-lint",
-               "-Wno-style", "--top-module", "gl_model_run", "-Mdir", objects, "-o", "Vgl_model_run"]
+               "-Wno-style", "-I" + os.path.join(ROOT, "model"), "--top-module", "gl_model_run", "-Mdir", objects,
+               "-o", "Vgl_model_run"]
     command += [os.path.join(ROOT, source) for source in MODEL_SOURCES]
     with open(os.path.join(folder, "verilator.log"), "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)

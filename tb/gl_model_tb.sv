@@ -11,35 +11,7 @@ module gl_model_tb;
     localparam real FLOOR  = 1.32;
     localparam int  SEED   = 11;
 
-    logic CLK   = 1'b0;
-    logic RST_N = 1'b0;
-    logic EN    = 1'b0;
-    real  i_load [3] = '{0.0, 0.0, 0.0};
-    real  V1, V2, V3, Q_IN;
-    logic [3:0] ST, GROUP;
-    logic CMP1, CMP2, CMP3;
-    int   TOGGLES;
-
-    gl_model dut (
-        .CLK, .RST_N, .EN,
-        .I_LOAD1(i_load[0]), .I_LOAD2(i_load[1]), .I_LOAD3(i_load[2]),
-        .V1, .V2, .V3, .Q_IN, .ST, .GROUP, .CMP1, .CMP2, .CMP3, .TOGGLES
-    );
-
-    // Host
-    initial begin
-        #5;
-        forever begin
-            CLK = 1'b1;
-            #5 CLK = 1'b0;
-            #5;
-        end
-    end
-
-    initial begin
-        #10 EN = 1'b1;
-        #20 RST_N = 1'b1;
-    end
+    `include "gl_model_host.svh"
 
     // ------------------------------------------------------------------------
     // Checks
@@ -160,6 +132,7 @@ module gl_model_tb;
     initial begin
         automatic int failures;
         void'($urandom(SEED));
+        i_load = '{0.0, 0.0, 0.0};
         #1500;
         if (GROUP != 4'b0000) begin
             empty_fails++;

@@ -30,7 +30,7 @@ RECORD_NS = 1.0e6
 STEP_RANGE_NS = (20, 2000)
 SEED = 2026
 BIN_V = 0.005
-BIN_RANGE = (1.25, 1.65)
+BIN_RANGE = (1.20, 1.95)
 
 
 def load_steps(seed):
