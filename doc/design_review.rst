@@ -110,8 +110,9 @@ same commit.
        comparison is 0.6 us, not 1.2 us: at the 24 crossings of the sweep
        on commit 6f23eb7 the minimum of the first 0.6 us lay within 1.5 mV
        of the 1.2 us minimum (``doc/model.md``).
-     - Open.  ``.ci/run`` took 98 min, ``signoff run`` of the macro 97 min
-       on 8 cores and 757 one-core minutes, against 40 min and 280; three
+     - Open.  ``.ci/run`` on commit 6307b4d took 104 min, ``signoff run``
+       of the macro 104 min on 8 cores and 791 one-core minutes, against 40
+       min and 280; the model bench 9.6 to 13.2 min a corner; three
        attempts are recorded, and the item is on ``signoff/pending`` as
        ``runtime``.
    * - R2-1
@@ -267,6 +268,7 @@ same commit.
        rising edge adds a cycle to the loop and moves every whole-macro row.
        Rows ``flow_setup_slack_slow`` and the other flow rows
        (``logic_flow`` bench).
-     - Open.  ``make flow`` on the working tree of commit 15dcdd8: no
+     - Open.  ``make flow`` on the working tree of commit 15dcdd8 and the
+       ``logic_flow`` bench of ``.ci/run`` on commit 6307b4d: no
        routing violation, hold +2.52 ns (slow) and +0.26 ns (fast), setup
        +1.46 ns (fast) and -6.96 ns (slow); on ``signoff/pending``.

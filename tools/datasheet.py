@@ -369,8 +369,11 @@ def netlist_tag(extracted, schematic, drawn):
 
 def tag_bench(spec_folder, bench, drawn, values, layout_only):
     """model, schematic or extracted (with what stayed schematic) for every figure of a bench."""
-    if bench == MODEL_BENCH:
+    if bench in (MODEL_BENCH, "model_floor"):
         return "model"
+    # the controller's benches: RTL and synthesised netlist in Icarus, the model in Verilator
+    if bench == "logic":
+        return "logic (RTL, synthesised netlist, model)"
     # the flow times the routed controller on its extracted parasitics
     if bench == FLOW_BENCH:
         return "extracted (routed controller)"

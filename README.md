@@ -25,12 +25,13 @@ cycle, and each trip gives one more unit a toggle (hybrid single-bound control).
 The table below gives the figures of the specification's rows at the typical
 corner (tt: 4.5 V, 27 C) and the worst of the five corners.  They were printed
 by `.ci/run` (`signoff run signoff/glass_ladder.toml`) on a clean clone of
-commit 6f23eb7, from transistor-level simulation of the whole macro with
+commit 6307b4d, from transistor-level simulation of the whole macro with
 the drawn core (gl_cmp, gl_trim, gl_ls) taken from its C-only extraction and
 every other block from its schematic; every run writes its figures to
-`build/signoff/glass_ladder/spec/values.csv`.  The model's two rows come
-from `signoff sim signoff/glass_ladder.toml model` at each corner on the
-model's commit (section 10).
+`build/signoff/glass_ladder/spec/values.csv`.  The transistor figures are
+the same, to the last digit, as on commit 6f23eb7, where the circuits last
+changed; the model's two rows come from the model bench of the same run
+(section 10).  `doc/datasheet.md` gives every row with its corners.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
@@ -96,7 +97,7 @@ The model, its records, the controller's flow and the datasheet:
     make model CORNER=ss_cold     # block characterisation, model and transistors on load1
     make model-records            # efficiency over load mixes, load-step histograms
     make flow                     # gl_ctrl through the stock OpenROAD flow
-    make datasheet COMMIT=HASH    # doc/datasheet.md from the last sign-off run
+    make datasheet COMMIT=HASH    # doc/datasheet.md from the sign-off run in build/signoff
 
 ## 3. Sign-off
 
@@ -229,83 +230,99 @@ configuration.
 ## 9. Run times
 
 The table below is the run table that `.ci/run` printed on a clean clone of
-commit 6f23eb7 (`python3 tools/run_table.py build/signoff/NAME`): each
+commit 6307b4d (`python3 tools/run_table.py build/signoff/NAME`): each
 run's wall time on one core, from the first and last file times of its
 folder, with 8 cores shared by the runs.  The trim bench runs one ngspice
 session a mismatch sample.
 
 ```
 bench        corner   runs longest min  core min
-alone        ff_cold     1        21.7      21.7
-alone        ff_hot      1        18.5      18.5
+alone        ff_cold     1        21.2      21.2
+alone        ff_hot      1        17.9      17.9
 alone        ss_cold     1        20.0      20.0
 alone        ss_hot      1        17.7      17.7
-alone        tt          1        18.6      18.6
-balanced     tt          1        14.3      14.3
+alone        tt          1        19.6      19.6
+balanced     tt          1        14.0      14.0
+cmp_noise    ff_cold     1         0.3       0.3
+cmp_noise    ff_hot      1         0.3       0.3
+cmp_noise    ss_cold     1         0.3       0.3
+cmp_noise    ss_hot      1         0.2       0.2
+cmp_noise    tt          1         0.2       0.2
 cmpdelay     ff_cold     1         0.2       0.2
-cmpdelay     ff_hot      1         0.3       0.3
-cmpdelay     ss_cold     1         0.3       0.3
-cmpdelay     ss_hot      1         0.3       0.3
+cmpdelay     ff_hot      1         0.2       0.2
+cmpdelay     ss_cold     1         0.2       0.2
+cmpdelay     ss_hot      1         0.2       0.2
 cmpdelay     tt          1         0.2       0.2
 dr3_shift    ff_cold     1         0.6       0.6
-dr3_shift    ff_hot      1         0.5       0.5
+dr3_shift    ff_hot      1         0.6       0.6
 dr3_shift    ss_cold     1         0.6       0.6
-dr3_shift    ss_hot      1         0.6       0.6
-dr3_shift    tt          1         0.5       0.5
-dr4_ramp     ff_cold     1         7.7       7.7
-dr4_ramp     ff_hot      1         6.6       6.6
-dr4_ramp     ss_cold     1         8.0       8.0
-dr4_ramp     ss_hot      1         7.2       7.2
-dr4_ramp     tt          1         7.4       7.4
-load1        ff_cold     1        44.1      44.1
-load1        ff_hot      1        33.9      33.9
-load1        ss_cold     1        27.4      27.4
-load1        ss_hot      1        30.6      30.6
-load1        tt          1        34.8      34.8
-load1_short  ss_cold_vdd_4.5    1        12.6      12.6
-load1_short  ss_cold_vdd_4.7    1        13.2      13.2
-load1_short  ss_hot_temp_-20_vdd_4.5    1        14.5      14.5
-load1_short  ss_hot_temp_27_vdd_4.5    1        13.6      13.6
-reset        ff_cold     1        30.1      30.1
-reset        ff_hot      1        23.1      23.1
-reset        ss_cold     1        21.0      21.0
-reset        ss_hot      1        22.6      22.6
-reset        tt          1        24.8      24.8
-startup      ff_cold     1        24.3      24.3
-startup      ff_hot      1        22.5      22.5
-startup      ss_cold     1        26.8      26.8
-startup      ss_hot      1        25.8      25.8
-startup      tt          1        22.9      22.9
-trim         ff_cold    20         1.0      16.3
-trim         ff_hot     20         0.9      14.2
-trim         ss_cold    20         1.0      18.6
-trim         ss_hot     20         0.9      16.5
-trim         tt         20         1.0      18.8
-trim_range_down ff_hot      1         0.5       0.5
+dr3_shift    ss_hot      1         0.5       0.5
+dr3_shift    tt          1         0.7       0.7
+dr4_ramp     ff_cold     1         6.8       6.8
+dr4_ramp     ff_hot      1         7.0       7.0
+dr4_ramp     ss_cold     1         7.3       7.3
+dr4_ramp     ss_hot      1         5.9       5.9
+dr4_ramp     tt          1         6.2       6.2
+load1        ff_cold     1        42.5      42.5
+load1        ff_hot      1        32.9      32.9
+load1        ss_cold     1        27.1      27.1
+load1        ss_hot      1        30.1      30.1
+load1        tt          1        33.2      33.2
+load1_short  ss_cold_vdd_4.5    1        12.8      12.8
+load1_short  ss_cold_vdd_4.7    1        13.5      13.5
+load1_short  ss_hot_temp_-20_vdd_4.5    1        15.4      15.4
+load1_short  ss_hot_temp_27_vdd_4.5    1        14.2      14.2
+logic        tt          1         2.9       2.9
+logic_flow   tt          1         3.3       3.3
+model        ff_cold     1        13.2      13.2
+model        ff_hot      1        11.7      11.7
+model        ss_cold     1        10.3      10.3
+model        ss_hot      1         9.6       9.6
+model        tt          1         9.9       9.9
+model_floor  ss_hot      1         2.9       2.9
+reset        ff_cold     1        27.4      27.4
+reset        ff_hot      1        20.5      20.5
+reset        ss_cold     1        19.2      19.2
+reset        ss_hot      1        21.0      21.0
+reset        tt          1        23.7      23.7
+startup      ff_cold     1        23.1      23.1
+startup      ff_hot      1        22.1      22.1
+startup      ss_cold     1        25.8      25.8
+startup      ss_hot      1        25.3      25.3
+startup      tt          1        21.7      21.7
+trim         ff_cold    20         1.0      18.6
+trim         ff_hot     20         0.9      12.8
+trim         ss_cold    20         1.0      15.3
+trim         ss_hot     20         0.9      15.3
+trim         tt         20         1.2      20.2
+trim_range_down ff_hot      1         0.6       0.6
 trim_range_down ss_cold     1         0.6       0.6
 trim_range_down tt          1         0.6       0.6
 trim_range_up ff_hot      1         0.6       0.6
 trim_range_up ss_cold     1         0.6       0.6
-trim_range_up tt          1         0.5       0.5
-unit_chain   ff_hot     20         0.9      11.0
-unit_chain   ss_cold    20         0.5       8.7
-unit_chain   ss_hot_temp_-20   20         0.6      10.1
-unit_energy  ff_hot      1         1.6       1.6
-unit_energy  ss_cold     1         2.1       2.1
-unit_energy  ss_hot      1         1.8       1.8
-unit_energy  tt          1         2.2       2.2
-unit_powerup ss_cold     1         1.6       1.6
-all                    211                 747.0
+trim_range_up tt          1         0.6       0.6
+unit_chain   ff_hot     20         0.7      11.4
+unit_chain   ss_cold    20         0.7       8.9
+unit_chain   ss_hot_temp_-20   20         0.7      12.5
+unit_energy  ff_hot      1         1.4       1.4
+unit_energy  ss_cold     1         1.6       1.6
+unit_energy  ss_hot      1         1.5       1.5
+unit_energy  tt          1         1.5       1.5
+unit_powerup ss_cold     1         1.9       1.9
+all                    224                 790.6
 ```
 
-The drawn cells' configurations took 12 s (gl_cmp), 19 s (gl_ls) and 10 s
-(gl_trim), and the macro's 95 min, so `signoff run` of every configuration
-took 96 min on 8 cores and the whole `.ci/run` 97 min, with 747 one-core
-minutes.  Both are over the 40 min and 280 one-core minutes that CI should
-take; the whole-macro benches alone take about 580 of those minutes.  The three
-attempts to cut them are recorded in `doc/failures/macro-runtime.md` and
-`doc/failures/block-runtime.md`, and the item stands on `signoff/pending` as
-`runtime`.
+The drawn cells' configurations took 10 s (gl_cmp), 21 s (gl_ls, its planted
+fault included) and 11 s (gl_trim), and the macro's 104 min, of which the
+three planted faults took the last 3 min; `make test` ran beside them.  So
+`signoff run` of every configuration took 104 min on 8 cores and the whole
+`.ci/run` 104 min, with 791 one-core minutes.  Both are over the 40 min and
+280 one-core minutes that CI should take; the whole-macro benches alone take
+about 580 of those minutes, and the model bench takes 9.6 to 13.2 min a
+corner, over the 10 min it should at ss_cold, ff_hot and ff_cold.  The three
+attempts to cut the macro's time are recorded in `doc/failures/macro-runtime.md`
+and `doc/failures/block-runtime.md`, and the item stands on `signoff/pending`
+as `runtime`.
 
 ## 10. Model
 
@@ -325,7 +342,16 @@ controller (current at idle and full rate) and the flying capacitor.  It
 then runs the model and the transistors on the load1 stimulus; the
 transistor run is 0.6 µs long, which holds layer 1's minimum within 1.5 mV
 at every crossing of the sweep on commit 6f23eb7 (the plan's 1.2 µs would
-take about 15 min a corner).
+take about 15 min a corner).  In `.ci/run` on commit 6307b4d the model
+bench took 9.6 to 13.2 min a corner and gave the figures below.
+
+| corner | model (V) | transistors (V) | difference (mV) | two layers, model (%) |
+|---|---|---|---|---|
+| tt | 1.3935 | 1.3965 | -2.9 | 74.4 |
+| ss_cold | 1.3719 | 1.3786 | -6.7 | 67.2 |
+| ss_hot | 1.3614 | 1.3675 | -6.1 | 66.3 |
+| ff_cold | 1.3873 | 1.3909 | -3.6 | 77.6 |
+| ff_hot | 1.3831 | 1.3836 | -0.5 | 75.0 |
 
 The self-checking bench around the model (`tb/gl_model_tb.sv`) loads each
 layer alone with 1 mA and then makes 200 random steps of every layer's load
@@ -365,9 +391,10 @@ The constraints in `flow/gl_ctrl.sdc` are listed in the table below.
 | ST0..ST3 | settled within 5 ns of CLK rising, 10 fF (gl_phase gates and wire) |
 | CMP1..CMP3 | 2 ns before the next CLK rise at the host, 20 fF |
 
-The block routes with no violation and meets hold at both views and setup at
-the fast one, but misses setup at the slow view by 6.96 ns (`make flow` on
-the working tree of commit 15dcdd8): the comparator registers, taken on the
+The block routes with no violation and meets hold at both views (+2.52 ns
+slow, +0.26 ns fast) and setup at the fast one (+1.46 ns), but misses setup
+at the slow view by 6.96 ns (the `logic_flow` bench in `.ci/run` on commit
+6307b4d, the same figures as `make flow`): the comparator registers, taken on the
 falling edge, leave the trip half a cycle, and the full-cycle paths need
 13.9 ns there.  The cause and the views around it are in
 `doc/failures/ctrl-timing-slow.md`; the row stands on `signoff/pending`.
@@ -385,6 +412,9 @@ patch's first lines say that it is a deliberate test bug.
 | phase_delay_bypassed | gl_phase's P gate wired to the Q gate's own output, not the end of Q's delay line | row `unit_overlap`: both switches of a half-bridge conduct for 0.80 ns at ff_hot (1.12 ns at ss_cold); unit_chain's dead time falls to 0.07 to 0.17 ns at ss, -20 C with low passives |
 | flycap_multiplier_dropped | gl_flycap's MIM capacitor with its multiplier at 1, not 11 | row `model_floor`: the model, characterised on the faulty netlist, falls to 0.87 V at ss_hot |
 | ctrl_pointer_from_old | gl_ctrl's round-robin pointer stepped from its old value, not from the pick | `make logic-test` (FAIL round robin) |
+
+In `.ci/run` on commit 6307b4d signoff's faults check caught every one: 3 of
+3 in the macro's configuration (162 s) and 1 of 1 in gl_ls's.
 
 ## 13. Datasheet
 

@@ -74,11 +74,12 @@ transistor run is 0.6 us long.  At the 24 crossings of the sweep on commit
 1.5 mV of the minimum over 1.2 us, so 0.6 us holds it and keeps the bench
 within about 10 min a corner on one core.
 
-The table below gives the figures of `signoff sim signoff/glass_ladder.toml
-model --corner C` on the working tree of commit 15dcdd8 with the model added
-(the model's files as committed next); the last column is the transistors'
-efficiency with 1 mA on layer 1 over 3 us (load1, `.ci/run` on commit
-6f23eb7).
+The table below gives the figures of the model bench in `.ci/run` on commit
+6307b4d (the same as `signoff sim signoff/glass_ladder.toml model --corner C`
+gave on the model's first commit); the last column is the transistors'
+efficiency with 1 mA on layer 1 over 3 us (load1 in the same run).  In that
+run the transistors' 0.6 us minimum lay within 1.4 mV of the load1 bench's
+3 us minimum at every corner.
 
 | corner | model (V) | transistors (V) | difference (mV) | G (mS) | E_unit (pJ) | efficiency, model (%) | two layers, model, worst pair (%) | efficiency, transistors (%) |
 |---|---|---|---|---|---|---|---|---|

@@ -1,8 +1,9 @@
 # Controller setup slack at the slow Liberty view
 
 Seen: `make flow` on the working tree of commit 15dcdd8 with the flow
-(`flow/`), the stock ORFS flow on sky130_fd_sc_hd with CORNERS = slow fast
-and a 5 % derate.  Routed with no violation; hold slack +2.52 ns (slow) and
+(`flow/`, the stock ORFS flow on sky130_fd_sc_hd with CORNERS = slow fast
+and a 5 % derate), and the same figures from the `logic_flow` bench of
+`.ci/run` on commit 6307b4d.  Routed with no violation; hold slack +2.52 ns (slow) and
 +0.26 ns (fast), setup slack +1.46 ns at the fast view, but -6.96 ns at the
 slow view (row `flow_setup_slack_slow`).
 
