@@ -23,7 +23,7 @@ JOBS       ?= 4
 comma      := ,
 space      := $(subst ,, )
 
-.PHONY: all build netlists layouts core crossings pictures logic-test logic-model test typ corners mismatch trim \
+.PHONY: all build netlists layouts core crossings pictures logic-test logic-icarus logic-verilator logic-model test typ corners mismatch trim \
         signoff clean
 
 all: build
@@ -85,7 +85,9 @@ flow:
 # ----------------------------------------------------------------------------
 # Tests: measurement code and the controller's benches
 # ----------------------------------------------------------------------------
-test: logic-test logic-model
+# logic-model runs the RTL and gate-level Icarus benches of logic-test too,
+# so the tests add only the Verilator run of the controller's bench.
+test: logic-verilator logic-model
 	$(PYTHON) -m pytest -q tests
 
 # The logic's three benches as signoff runs them: the RTL bench, the reset
@@ -98,13 +100,18 @@ logic-model: build
 	  grep -Eq "\b$$figure=0(,|$$)" $(BUILD)/logic/signoff.log \
 	    || { echo "logic-model: $$figure is not 0"; exit 1; }; done
 
-logic-test: $(BUILD)/synth/gl_ctrl.json
+logic-test: logic-icarus logic-verilator
+
+logic-icarus: $(BUILD)/synth/gl_ctrl.json
 	@mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $(BUILD)/logic/rtl.vvp rtl/gl_ctrl.sv tb/gl_ctrl_tb.sv
 	vvp -n $(BUILD)/logic/rtl.vvp
 	iverilog -g2012 -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(BUILD)/logic/gate.vvp \
 	  $(HD_MODELS) $(BUILD)/synth/gl_ctrl.v tb/gl_ctrl_tb.sv
 	vvp -n $(BUILD)/logic/gate.vvp
+
+logic-verilator:
+	@mkdir -p $(BUILD)/logic
 	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -Wno-lint -Wno-style \
 	  --top-module gl_ctrl_tb -Mdir $(BUILD)/logic/verilator rtl/gl_ctrl.sv tb/gl_ctrl_tb.sv \
 	  > $(BUILD)/logic/verilator.log

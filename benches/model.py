@@ -228,13 +228,8 @@ def unit(folder, vdd, c_fly):
 # ----------------------------------------------------------------------------
 
 def rails(folder, temp):
-    references = "".join("VREF%d ref%d_d %s DC 0.75\nRREF%d ref%d_d ref%d 1k\nVOS%d ref%d refc%d DC 0\n"
-                         % (k, k, trim.LOWER[k], k, k, k, k, k, k) for k in (1, 2, 3))
-    codes = "".join("VT%d_%d t%d_%d %s DC 0\n" % (k, b, k, b, trim.LOWER[k]) for k in (1, 2, 3) for b in range(4))
     deck = os.path.join(folder, "model_rails.sp")
-    with open(deck, "w") as handle:
-        handle.write(trim.DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                      references=references, codes=codes))
+    trim.write_deck(deck)
     session = trim.Session(deck, os.path.join(folder, "model_rails.log"))
     try:
         bench = trim.Bench(session)
@@ -251,24 +246,11 @@ def rails(folder, temp):
     return parameters
 
 
-def set_levels(bench, layers, temp):
-    """The trim bench's source settings for the given layers at CODE."""
-    commands = ["option temp=%g" % temp,
-                "alter @vck[pulse] = [ 0 %.6f 0.5n 100p 100p 4.9n 10n ]" % layers[0],
-                "alter @vckb[pulse] = [ %.6f 0 0.5n 100p 100p 4.9n 10n ]" % layers[0]]
-    for k in (1, 2, 3):
-        commands.append("alter v%d dc=%.6f" % (k, layers[k - 1]))
-        for bit in range(4):
-            high = (CODE >> bit) & 1
-            commands.append("alter vt%d_%d dc=%.6f" % (k, bit, layers[k - 1] if high else 0.0))
-    return commands
-
-
 def rail_delays(bench, threshold, temp, folder):
     """CLK rise to each CMP at the logic, the layer OVERDRIVE below its threshold (s)."""
     layers = [v - OVERDRIVE for v in threshold]
     path = os.path.join(folder, "model_delay.dat")
-    bench.session.run(set_levels(bench, layers, temp) + [
+    bench.session.run(trim.levels(layers, [CODE] * 3, temp) + [
         "save v(vl) v(cmp1) v(cmp2) v(cmp3)", "tran 5p 9n",
         "set wr_singlescale", "set wr_vecnames", "wrdata %s v(vl) v(cmp1) v(cmp2) v(cmp3)" % path])
     data = read_wrdata(path)
@@ -286,7 +268,7 @@ def rail_currents(bench, threshold, temp, folder):
     """Mean current of each layer's string, comparator and shifters, no trip (A)."""
     layers = [v + ABOVE for v in threshold]
     path = os.path.join(folder, "model_bias.dat")
-    bench.session.run(set_levels(bench, layers, temp) + [
+    bench.session.run(trim.levels(layers, [CODE] * 3, temp) + [
         "save v(vl) v(cmp1) v(cmp2) v(cmp3) i(v1) i(v2) i(v3)", "tran 50p 40n",
         "set wr_singlescale", "set wr_vecnames", "wrdata %s i(v1) i(v2) i(v3) v(cmp1)" % path])
     data = read_wrdata(path)
@@ -304,7 +286,8 @@ def controller(folder, vdd):
     """Logic current at idle and at full rate; the flying capacitor.
 
     Idle is EN low: the clock runs and no unit toggles.  Full rate is EN high
-    with RST_N low, which toggles every unit every cycle."""
+    with RST_N low, which toggles every unit every cycle.  The clock buffers
+    drive what they drive in the macro, so their current includes it."""
     layer = vdd / 3
     lines = [
         ".option method=gear klu",
@@ -322,6 +305,16 @@ def controller(folder, vdd):
         "xclkbuf ck 0 0 lg lg clk1 sky130_fd_sc_hd__clkbuf_4",
         "xclkinv clk1 0 0 lg lg clkb sky130_fd_sc_hd__clkinv_2",
         "xctrl clk1 rst_n en c1 c2 c3 st0 st1 st2 st3 cmp1 cmp2 cmp3 lg 0 gl_ctrl",
+        # the rest of the clock's load, as in the macro: layer 1's comparator
+        # and the two clock shifters up, each on its own supply
+        "vcmp vc vl 0",
+        "vref ref 0 0.75",
+        "vtap tap 0 0.80",
+        "xcmp ref tap clk1 dp dn cq vc 0 0 gl_cmp",
+        "vvh vh vl %.6f" % layer,
+        "vvin vin vh %.6f" % layer,
+        "xls_clk2 clk1 clkb clk2 clkb2 vh vl 0 gl_ls",
+        "xls_clk3 clk1 clkb clk3 clkb3 vin vh 0 gl_ls",
         "ccmp1 cmp1 0 20f",
         "ccmp2 cmp2 0 20f",
         "ccmp3 cmp3 0 20f",

@@ -119,6 +119,31 @@ class Session:
         self.log.close()
 
 
+def levels(layers, codes, temp):
+    """Commands that force the layers and set each rail's code at temp."""
+    # the tester's clock swings with layer 1
+    commands = ['option temp=%g' % temp,
+                'alter @vck[pulse] = [ 0 %.6f 0.5n 100p 100p 4.9n 10n ]' % layers[0],
+                'alter @vckb[pulse] = [ %.6f 0 0.5n 100p 100p 4.9n 10n ]' % layers[0],
+                'alter v1 dc=%.6f' % layers[0], 'alter v2 dc=%.6f' % layers[1], 'alter v3 dc=%.6f' % layers[2]]
+    for rail in (1, 2, 3):
+        level = layers[rail - 1]
+        for bit in range(4):
+            high = (codes[rail - 1] >> bit) & 1
+            commands.append('alter vt%d_%d dc=%.6f' % (rail, bit, level if high else 0.0))
+    return commands
+
+
+def write_deck(path, shift=0.0):
+    """The bench's deck at path, every rail's input pair offset by shift (V)."""
+    references = ''.join('VREF%d ref%d_d %s DC 0.75\nRREF%d ref%d_d ref%d 1k\nVOS%d ref%d refc%d DC %.6f\n'
+                         % (k, k, LOWER[k], k, k, k, k, k, k, shift) for k in (1, 2, 3))
+    codes = ''.join('VT%d_%d t%d_%d %s DC 0\n' % (k, b, k, b, LOWER[k]) for k in (1, 2, 3) for b in range(4))
+    with open(path, 'w') as handle:
+        handle.write(DECK.format(header=os.environ['SIGNOFF_HEADER'], netlist=os.environ['SIGNOFF_NETLIST'],
+                                 references=references, codes=codes))
+
+
 class Bench:
     def __init__(self, session):
         self.session = session
@@ -126,16 +151,7 @@ class Bench:
 
     def decide(self, layers, codes, temp, largest_step=''):
         """Return each rail's CMP (True: layer below its threshold)."""
-        # the tester's clock swings with layer 1
-        commands = ['option temp=%g' % temp,
-                    'alter @vck[pulse] = [ 0 %.6f 0.5n 100p 100p 4.9n 10n ]' % layers[0],
-                    'alter @vckb[pulse] = [ %.6f 0 0.5n 100p 100p 4.9n 10n ]' % layers[0],
-                    'alter v1 dc=%.6f' % layers[0], 'alter v2 dc=%.6f' % layers[1], 'alter v3 dc=%.6f' % layers[2]]
-        for rail in (1, 2, 3):
-            level = layers[rail - 1]
-            for bit in range(4):
-                high = (codes[rail - 1] >> bit) & 1
-                commands.append('alter vt%d_%d dc=%.6f' % (rail, bit, level if high else 0.0))
+        commands = levels(layers, codes, temp)
         commands += ['tran 50p %.4gn %s' % (STOP * 1e9, largest_step),
                      'let n = length(v(vl)) - 1',
                      'let r1 = v(cmp1)[n] / v(vl)[n]',
@@ -218,13 +234,8 @@ def main():
     folder = os.environ['SIGNOFF_DIR']
     temp = float(os.environ['SIGNOFF_TEMP'])
     shift = shift_sigma() * PAIR_SIGMA
-    references = ''.join('VREF%d ref%d_d %s DC 0.75\nRREF%d ref%d_d ref%d 1k\nVOS%d ref%d refc%d DC %.6f\n'
-                         % (k, k, LOWER[k], k, k, k, k, k, k, shift) for k in (1, 2, 3))
-    codes = ''.join('VT%d_%d t%d_%d %s DC 0\n' % (k, b, k, b, LOWER[k]) for k in (1, 2, 3) for b in range(4))
     deck = os.path.join(folder, 'trim_run.sp')
-    with open(deck, 'w') as handle:
-        handle.write(DECK.format(header=os.environ['SIGNOFF_HEADER'], netlist=os.environ['SIGNOFF_NETLIST'],
-                                 references=references, codes=codes))
+    write_deck(deck, shift)
     session = Session(deck, os.path.join(folder, 'ngspice.log'))
     try:
         bench = Bench(session)

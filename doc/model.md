@@ -56,7 +56,7 @@ own run folder (`params.txt`).
 | v_th1..3 | each rail's threshold at code 8 | string, comparator and down shifter of each rail (the trim bench's deck), bisection to 0.3 mV |
 | t_cmp1..3_ns | CLK rise to CMPk at the logic, 10 mV below the threshold | the same deck |
 | i_bias1..3 | each layer's string, comparator and shifters, and four unit stages at rest | the same deck and the unit's idle run |
-| i_logic_idle, i_logic_full | controller and clock buffers: EN low, and every unit toggling | the synthesised gl_ctrl with its clock buffers, gl_phase loads |
+| i_logic_idle, i_logic_full | controller and clock buffers: EN low, and every unit toggling | the synthesised gl_ctrl with its clock buffers, which drive gl_ctrl, layer 1's comparator and the two clock shifters as in the macro; gl_phase loads on ST |
 | c_layer1..3 | layer capacitors | read from the host (`benches/macro_dut.inc`) |
 
 Where the measured transfer exceeds what C_fly can carry fully settled (the
@@ -104,6 +104,20 @@ ns, seed 2026), whose cycle minima give the histogram.  The tables are
 draws them.
 
 ## 5. Limits
+
+Each capacitor is updated on its own, so the model moves the lower pair's
+charge between layers 1 and 2 only.  In the transistors the middle
+half-bridge of each column carries both capacitors' currents and couples
+them: in the unit run at tt with layers 2 and 3 80 mV above layer 1, layer
+1 received 185.6 uA, of which layer 2 gave 166.9 uA and layer 3 26.7 uA
+(less a few uA of its own control current at the higher voltage).  alpha is
+fitted on layer 1's side, so layer 1 gets the right charge, while the model
+takes the rest from layer 2.  Over 0.6 us of load1, cycle by cycle against
+the `load1.dat` of the same model bench runs at tt and ss_cold, the model's
+layer 2 sits up to 12 mV below the transistors' and its layer 3 up to 10 mV
+above; layer 1's cycle minima lie within 11 mV of the transistors' (the two
+limit cycles are not in step at tt) and its ripple over 0.3 to 0.6 us
+within 2.4 mV (18.4 against 19.0 mV at tt, 2.9 against 5.3 mV at ss_cold).
 
 The model has no switch dead time of its own (the dead time is inside
 t_switch), no comparator metastability (a decision at any overdrive takes
