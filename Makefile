@@ -126,11 +126,31 @@ typ: build
 corners: build
 	signoff sim $(CONFIG) load1 --corner $(OTHERS) -j $(JOBS)
 
+# The trim bench forces every layer itself, so vdd=4.5 sets no source; the
+# runs are taken at 27 C at every process corner.  The table is read from the
+# runs' own output, and a missing or garbled run fails the target.  Each
+# target has its own output folder, removed first so that no earlier run is
+# printed when signoff stops before it starts.
 mismatch: build
-	signoff sim $(CONFIG) trim --corner $(ALL) --samples $(SEEDS) -j $(JOBS)
+	rm -rf $(BUILD)/signoff/glass_ladder.mismatch
+	set -o pipefail; status=0; \
+	signoff sim $(CONFIG) trim --out $(BUILD)/signoff/glass_ladder.mismatch --corner $(ALL) \
+	  --samples $(SEEDS) --at temp=27 --at vdd=4.5 -j $(JOBS) | tee $(BUILD)/mismatch.log || status=$$?; \
+	$(PYTHON) tools/trim_table.py spread $(BUILD)/signoff/glass_ladder.mismatch/spec/trim $(ALL) \
+	  --seed 0 --samples $(SEEDS) || exit 1; \
+	test $$status = 0 || { echo "mismatch: signoff sim exited $$status"; exit 1; }
 
+# signoff draws no single sample, so the seed's sample is drawn as the first
+# of a pair.  The second is simulated too but not printed; signoff's own
+# summary, which covers both, goes to build/trim.log.
 trim: build
-	signoff sim $(CONFIG) trim --corner $(ALL) --samples 1 --seed $(SEED) -j $(JOBS)
+	rm -rf $(BUILD)/signoff/glass_ladder.trim
+	status=0; \
+	signoff sim $(CONFIG) trim --out $(BUILD)/signoff/glass_ladder.trim --corner $(ALL) \
+	  --samples 2 --seed $(SEED) --at temp=27 --at vdd=4.5 -j $(JOBS) > $(BUILD)/trim.log 2>&1 || status=$$?; \
+	$(PYTHON) tools/trim_table.py sample $(BUILD)/signoff/glass_ladder.trim/spec/trim $(ALL) \
+	  --seed $(SEED) || { echo "trim: no table; see $(BUILD)/trim.log"; exit 1; }; \
+	test $$status = 0 || { echo "trim: signoff sim exited $$status; see $(BUILD)/trim.log"; exit 1; }
 
 signoff: build
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -34,20 +34,23 @@ VC1 c1_d 0 PWL(0 0
 + 483.65n 0 503.55n 0 503.65n {vl} 513.55n {vl} 513.65n 0 533.55n 0 533.65n {vl} 543.55n {vl}
 + 543.65n 0 563.55n 0 563.65n {vl} 573.55n {vl} 573.65n 0
 + 723.55n 0 723.65n {vl} 803.55n {vl} 803.65n 0)
-* C2 and C3: single trips in cycles 59 and 61, then the setup sweep from cycle 84,
-* one cycle each, edge at 3.6 ns + 0.2 ns per cycle, low again 0.5 ns after the next edge
+* C2 and C3: single trips in cycles 59 and 61, then the setup sweep: a pulse in
+* every other cycle from cycle 84 (C2, C3 in turn), its edge at 8.4 ns + 0.1 ns
+* per pulse (to 9.9 ns), low again 0.5 ns after the next rising edge, which
+* takes it or not; the quiet cycles between keep runs short, so the group
+* stays below full and a trip shows in the unit states
 VC2 c2_d 0 PWL(0 0
 + 593.55n 0 593.65n {vl} 603.55n {vl} 603.65n 0
-+ 843.55n 0 843.65n {vl} 850.45n {vl} 850.55n 0 863.95n 0 864.05n {vl} 870.45n {vl} 870.55n 0
-+ 884.35n 0 884.45n {vl} 890.45n {vl} 890.55n 0 904.75n 0 904.85n {vl} 910.45n {vl} 910.55n 0
-+ 925.15n 0 925.25n {vl} 930.45n {vl} 930.55n 0 945.55n 0 945.65n {vl} 950.45n {vl} 950.55n 0
-+ 965.95n 0 966.05n {vl} 970.45n {vl} 970.55n 0 986.35n 0 986.45n {vl} 990.45n {vl} 990.55n 0)
++ 848.35n 0 848.45n {vl} 850.45n {vl} 850.55n 0 888.55n 0 888.65n {vl} 890.45n {vl} 890.55n 0
++ 928.75n 0 928.85n {vl} 930.45n {vl} 930.55n 0 968.95n 0 969.05n {vl} 970.45n {vl} 970.55n 0
++ 1009.15n 0 1009.25n {vl} 1010.45n {vl} 1010.55n 0 1049.35n 0 1049.45n {vl} 1050.45n {vl} 1050.55n 0
++ 1089.55n 0 1089.65n {vl} 1090.45n {vl} 1090.55n 0 1129.75n 0 1129.85n {vl} 1130.45n {vl} 1130.55n 0)
 VC3 c3_d 0 PWL(0 0
 + 613.55n 0 613.65n {vl} 623.55n {vl} 623.65n 0
-+ 853.75n 0 853.85n {vl} 860.45n {vl} 860.55n 0 874.15n 0 874.25n {vl} 880.45n {vl} 880.55n 0
-+ 894.55n 0 894.65n {vl} 900.45n {vl} 900.55n 0 914.95n 0 915.05n {vl} 920.45n {vl} 920.55n 0
-+ 935.35n 0 935.45n {vl} 940.45n {vl} 940.55n 0 955.75n 0 955.85n {vl} 960.45n {vl} 960.55n 0
-+ 976.15n 0 976.25n {vl} 980.45n {vl} 980.55n 0 996.55n 0 996.65n {vl} 1000.45n {vl} 1000.55n 0)
++ 868.45n 0 868.55n {vl} 870.45n {vl} 870.55n 0 908.65n 0 908.75n {vl} 910.45n {vl} 910.55n 0
++ 948.85n 0 948.95n {vl} 950.45n {vl} 950.55n 0 989.05n 0 989.15n {vl} 990.45n {vl} 990.55n 0
++ 1029.25n 0 1029.35n {vl} 1030.45n {vl} 1030.55n 0 1069.45n 0 1069.55n {vl} 1070.45n {vl} 1070.55n 0
++ 1109.65n 0 1109.75n {vl} 1110.45n {vl} 1110.55n 0 1149.85n 0 1149.95n {vl} 1150.45n {vl} 1150.55n 0)
 RC1 c1_d c1 100
 RC2 c2_d c2 100
 RC3 c3_d c3 100
@@ -76,7 +79,7 @@ CP3 cmp3 0 20f
 
 *--- control
 .control
-tran 50p 1003n
+tran 50p 1173n
 
 * Power: free run (every unit toggles, edges 4-8) and idle (group empty, edges 65-71)
 let power = -1e6 * v(vpwr) * i(VPWR)

@@ -26,7 +26,9 @@ iload1 vl vss 1m
 * ---- probes
 .save v(vss) v(vl) v(vh) v(vin) v(vsrc)
 .save v(xdut.st0) v(xdut.st1) v(xdut.st2) v(xdut.st3)
-.save v(xdut.xctrl.group_0) v(xdut.xctrl.group_1) v(xdut.xctrl.group_2) v(xdut.xctrl.group_3)
+* the proactive group as the controller's free register holds it (a unit's
+* net low while it is in the group)
+.save v(xdut.xctrl.free_0) v(xdut.xctrl.free_1) v(xdut.xctrl.free_2) v(xdut.xctrl.free_3)
 
 * ---- run and waves
 .control
@@ -35,5 +37,5 @@ set wr_vecnames
 run
 let iin = (v(vsrc) - v(vin)) / 0.5
 wrdata load1.dat v(vss) v(vl) v(vh) v(vin) iin
-wrdata load1_logic.dat v(vl) v(xdut.st0) v(xdut.st1) v(xdut.st2) v(xdut.st3) v(xdut.xctrl.group_0) v(xdut.xctrl.group_1) v(xdut.xctrl.group_2) v(xdut.xctrl.group_3)
+wrdata load1_logic.dat v(vl) v(xdut.st0) v(xdut.st1) v(xdut.st2) v(xdut.st3) v(xdut.xctrl.free_0) v(xdut.xctrl.free_1) v(xdut.xctrl.free_2) v(xdut.xctrl.free_3)
 .endc

@@ -193,14 +193,18 @@ def transitions(time, value, level, start, stop):
 
 
 def controller(waves, start=1.5e-6, stop=3e-6, period=10e-9):
-    """Unit toggles a cycle and proactive group size, from the logic's nets."""
+    """Unit toggles a cycle and proactive group size, from the logic's nets.
+
+    The group size is the count of the free register's nets that are low
+    (units in the group).
+    """
     time = column(waves, "time")
     level = 0.5 * float(np.median(column(waves, "v(vl)")))
     cycles = round((stop - start) / period)
     toggles = sum(transitions(time, column(waves, f"v(xdut.st{unit})"), level, start, stop)
                   for unit in range(4))
-    group = sum((column(waves, f"v(xdut.xctrl.group_{unit})") > level).astype(float)
-                for unit in range(4))
+    free = [f"v(xdut.xctrl.free_{unit})" for unit in range(4)]
+    group = sum((column(waves, net) < level).astype(float) for net in free)
     return {
         "toggles_per_cycle": toggles / cycles,
         "group_mean": mean(time, group, start, stop),

@@ -36,10 +36,26 @@ export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
+# Cells kept out of synthesis and repair
+# The families of synth/stacked_cells.txt, slow at the slow view, with every
+# drive strength of each taken from the kit's Liberty.
+STACKED_FAMILIES := $(shell grep -v '^\#' $(PROJECT)/synth/stacked_cells.txt)
+STACKED_CELLS := $(shell sed -n 's/^ *cell *( *"\(sky130_fd_sc_hd__[a-z0-9_]*\)_[0-9]*" *).*/\1 &/p' \
+                   $(HD_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib \
+                   | awk 'BEGIN { split("$(STACKED_FAMILIES)", f, " "); for (i in f) keep["sky130_fd_sc_hd__" f[i]] = 1 } \
+                          $$1 in keep { match($$0, /"[^"]*"/); print substr($$0, RSTART + 1, RLENGTH - 2) }')
+ifeq ($(words $(STACKED_CELLS)),0)
+  $(error no cell of synth/stacked_cells.txt found in the kit's typical Liberty)
+endif
+export DONT_USE_CELLS += $(STACKED_CELLS)
+
 # Port buffers
 # Left to choose, buffer_ports takes a delay cell (clkdlybuf4s50_1, 4.2 ns at
 # the slow corner), which spends most of the reset's budget in one cell.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# Inputs only: ST0..3 have half a cycle, and a buf_2 behind each flip-flop
+# took 0.86 of it at the slow view (0.13 ns left); the flip-flops drive
+# the 10 fF of the phase generators' gates themselves.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 
 # Per-corner slack after the final extraction
 export POST_FINAL_REPORT_TCL = $(FLOW_SOURCE)/corner_slack.tcl

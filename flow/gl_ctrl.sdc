@@ -15,8 +15,9 @@ set_timing_derate -late  1.05
 
 # Comparator levels
 # C1..C3 settle 1.05 to 3.6 ns after CLK rises (cmpdelay and the shifters)
-# and are taken on the falling edge.  Their output stages (0.84/0.42 um)
-# are a little weaker than inv_1, the smallest kit inverter.
+# and hold until the same time after the next rise, where the logic takes
+# them into its next state and into CMP1..3.  Their output stages
+# (0.84/0.42 um) are a little weaker than inv_1, the smallest kit inverter.
 set comparators [get_ports {C1 C2 C3}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $comparators
 set_input_delay -clock CLK -max 3.6  $comparators
@@ -41,8 +42,8 @@ set_output_delay -clock CLK -min 0.0 $states
 set_load 0.010 $states
 
 # Comparator levels to the host
-# The host takes CMP1..3 on the next rising edge; 2 ns for its input path
-# and setup.  20 fF as the benches load them.
+# CMP1..3 are registered on the rising edge; the host takes them on the next
+# one, with 2 ns for its input path and setup.  20 fF as the benches load them.
 set levels [get_ports {CMP1 CMP2 CMP3}]
 set_output_delay -clock CLK -max 2.0 $levels
 set_output_delay -clock CLK -min 0.0 $levels

@@ -47,7 +47,10 @@ def net_names(module):
         if len(bits) != 1:
             raise SystemExit(f"port {port} is a bus; the subcircuit needs scalar ports")
         names[bits[0]] = port
-    for name, info in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
+    # Of a bit's public names the shortest wins (then the first in order), so
+    # that a register keeps its own name where a wider alias shares its bit.
+    for name, info in sorted(module["netnames"].items(),
+                             key=lambda item: (item[1].get("hide_name", 0), len(item[0]), item[0])):
         if info.get("hide_name"):
             continue
         for index, bit in enumerate(info["bits"]):

@@ -6,7 +6,9 @@
 
 module gl_ctrl_replay;
 
-    // One row a cycle: RST_N EN C3 C2 C1, as levels seen during that cycle
+    // One row a cycle: RST_N EN C3 C2 C1.  The levels are those of the
+    // evaluation begun at the cycle's rising edge, which the next rising
+    // edge takes (gl_ctrl acts on them there, and CMP1..3 show them).
     localparam int MAX_CYCLES = 4096;
 
     logic [4:0] rows [MAX_CYCLES];
@@ -37,7 +39,9 @@ module gl_ctrl_replay;
         // Power-up levels of cycle 1 hold from time 0
         {RST_N, EN} = rows[0][4:3];
 
-        // Edge k at 10k ns: controls at 2.5 ns, levels at 3.6 ns, outputs at 9.5 ns
+        // Edge k at 10k ns: controls at 2.5 ns, levels at 3.6 ns (the
+        // comparators' settle) held to 3.6 ns after edge k + 1, outputs at
+        // 9.5 ns, as the bench reads them
         #10;
         for (int k = 0; k < cycles; k++) begin
             if ((^rows[k]) === 1'bx) $fatal(1, "stimulus row %0d is unreadable", k + 1);

@@ -55,7 +55,9 @@ module gl_ctrl_tb;
         return (pointer < size) ? size : pointer;
     endfunction
 
-    always @(negedge CLK or negedge RST_N)
+    // The comparator levels act at the rising edge that ends their cycle,
+    // and CMP1..3 show them from that edge on.
+    always @(posedge CLK or negedge RST_N)
         if (!RST_N) model_cmp <= 3'b000;
         else        model_cmp <= {C3, C2, C1};
 
@@ -65,7 +67,7 @@ module gl_ctrl_tb;
         end else begin
             logic [3:0] toggle;
             toggle = mask_of(model_size);
-            if (model_cmp != 3'b000 && model_size < 4)
+            if ({C3, C2, C1} != 3'b000 && model_size < 4)
                 toggle[pick_of(model_size, model_pointer)] = 1'b1;
             model_st <= model_st ^ toggle;
         end
@@ -81,7 +83,7 @@ module gl_ctrl_tb;
             model_group_used <= mask_of(model_size);
             model_size_used  <= model_size;
             model_pick_used  <= (model_size < 4) ? pick_of(model_size, model_pointer) : -1;
-            if (model_cmp != 3'b000) begin
+            if ({C3, C2, C1} != 3'b000) begin
                 model_downs <= 0;
                 if (model_size < 4) model_pointer <= (pick_of(model_size, model_pointer) + 1) % 4;
                 if (model_ups + 1 == K_UP) begin
@@ -119,7 +121,6 @@ module gl_ctrl_tb;
 
     int         edges [4] = '{0, 0, 0, 0};
     logic [3:0] st_last   = 4'b0000;
-    logic [2:0] cmp_last  = 3'b000;
     bit         async_event = 1'b1;
     logic [3:0] st_before;
     int         edges_seen;
@@ -157,7 +158,7 @@ module gl_ctrl_tb;
 
         toggled = st_bus ^ st_last;
         clean   = !async_event && RST_N && EN;
-        trip    = |cmp_last;
+        trip    = |cmp_bus;
 
         if (clean) begin
             for (int i = 0; i < 4; i++)
@@ -196,7 +197,6 @@ module gl_ctrl_tb;
         edges_seen = edges[0] + edges[1] + edges[2] + edges[3];
         for (int i = 0; i < 4; i++) edges[i] = 0;
         st_last     = st_bus;
-        cmp_last    = cmp_bus;
         async_event = 1'b0;
     endtask
 

@@ -47,18 +47,21 @@ module gl_model_tb;
     end
 
     // group size as designed: K_UP trips in a row add a unit, K_DOWN quiet
-    // cycles take one away, a thermometer from unit 0
-    int expected  = 4;
-    int up_run    = 0;
-    int down_run  = 0;
-    int size_seen = 0;
+    // cycles take one away, a thermometer from unit 0.  A trip acts at a
+    // rising edge, and CMP1..3 show its levels from that edge on, so each
+    // cycle is checked at the falling edge that follows: the levels then
+    // shown are the ones that acted, and the group is the one they set.
+    int   expected  = 4;
+    int   up_run    = 0;
+    int   down_run  = 0;
+    int   size_seen = 0;
+    logic in_reset  = 1'b1;         // RST_N low at the last rising edge
 
     function automatic int size_of(input logic [3:0] group);
         return $countones(group);
     endfunction
 
     always @(posedge CLK) begin
-        automatic logic trip = CMP1 | CMP2 | CMP3;
         foreach (edges[u]) begin
             if (edges[u] > 1) begin
                 double_fails++;
@@ -67,7 +70,12 @@ module gl_model_tb;
             end
             edges[u] = 0;
         end
-        if (!RST_N) begin
+        in_reset = !RST_N;
+    end
+
+    always @(negedge CLK) begin
+        automatic logic trip = CMP1 | CMP2 | CMP3;
+        if (in_reset) begin
             expected = 4;
             up_run   = 0;
             down_run = 0;
@@ -86,7 +94,6 @@ module gl_model_tb;
                 if (expected > 0) expected--;
             end
         end
-        #1;
         size_seen = size_of(GROUP);
         if (size_seen != expected || GROUP != 4'((1 << size_seen) - 1)) begin
             group_fails++;

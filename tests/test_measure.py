@@ -130,6 +130,8 @@ def test_reset_figures():
 
 def test_controller_counts_toggles_and_group():
     figures = measure.controller(case("controller_toggles.dat"))
+    # the group is the count of free nets low: read the other way round the
+    # case would give a mean of 2.5 and a maximum of 3
     assert figures["toggles_per_cycle"] == pytest.approx(2.5, abs=0.02)
     assert figures["group_mean"] == pytest.approx(1.5, abs=0.01)
     assert figures["group_max"] == 2.0

@@ -36,10 +36,15 @@ def run_post(script, case, name, folder):
 # ----------------------------------------------------------------------------
 
 def test_dr3_counts_planted_mismatches(tmp_path):
+    # read before each rising edge: the miss from the falling edge on counts,
+    # the two late but settled CMP2 levels do not (a read at the falling edge
+    # would give 4)
     result, figures = run_post("dr3_shift_post.py", "dr3_three_misses.dat", "dr3.dat", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["dr3_mismatches"] == 3
     assert figures["dr3_samples"] == 82
+    # evaluations 2 to 83 (rising edges 35 to 845 ns), below in every other run of three
+    assert figures["dr3_trips"] == 42
 
 
 @pytest.mark.parametrize("case", [None, "garbled_nan.dat", "garbled_empty.dat", "load1_sine.dat"])

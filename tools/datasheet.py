@@ -44,6 +44,8 @@ CONFIG = "signoff/glass_ladder.toml"
 PENDING = "signoff/pending"
 README = "README.md"
 CONTROLLER = "rtl/gl_ctrl.sv"
+CONSTRAINTS = "flow/gl_ctrl.sdc"
+SETTLE_LINE = re.compile(r"^set_input_delay -clock CLK -max (\d+(?:\.\d+)?)\s+\$comparators\s*$", re.M)
 MODEL_BENCH = "model"
 FLOW_BENCH = "logic_flow"
 NOISE_WORD = "noise"
@@ -580,6 +582,14 @@ def controller_parameters(text, path):
     return found
 
 
+def comparator_settle_ns(text, path):
+    """The latest arrival of C1..C3 after CLK rises that the controller's constraints allow."""
+    match = SETTLE_LINE.search(text)
+    if not match:
+        raise DatasheetError(f"{shown(path)}: no maximum input delay of the comparators")
+    return float(match.group(1))
+
+
 def read_pending(text, path):
     entries = {}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -852,6 +862,7 @@ class Sheet:
         # facts from the project's own files
         self.diagram, self.ports = readme_parts(committed(self.commit, README), README)
         self.parameters = controller_parameters(committed(self.commit, CONTROLLER), CONTROLLER)
+        self.settle_ns = comparator_settle_ns(committed(self.commit, CONSTRAINTS), CONSTRAINTS)
         self.pending = read_pending(committed(self.commit, PENDING), PENDING)
         self.pictures = {}
         for cell in self.drawn:
@@ -1016,8 +1027,9 @@ class Sheet:
                  f"3. Force VL, VH and VIN so that every layer is at {level:.3f} V, half an LSB "
                  f"({trim.LSB * 1e3:g} mV) below {trim.TARGET:.2f} V.",
                  "4. Start each rail with the codes 0 to 15 as its range. Apply the middle code of "
-                 "each range, let at least one rising and one falling CLK edge pass once the code "
-                 "and the layers have settled, and read CMPk. CMPk = 1 means "
+                 "each range, let at least two rising CLK edges pass once the code and the layers "
+                 "have settled (the comparators evaluate on one, and gl_ctrl registers CMPk on "
+                 "the next), and read CMPk. CMPk = 1 means "
                  "that the threshold lies above the forced level, so the code is kept as the top "
                  "of the range; CMPk = 0 moves the bottom of the range above the code. All three "
                  "rails are searched at once.",
@@ -1058,18 +1070,21 @@ class Sheet:
         return lines + entry_table(entries) + [""]
 
     def timing(self):
-        half = trim.PERIOD / 2 * 1e9
+        settle_ns = self.settle_ns
         lines = ["## 7. Timing of the controller", "",
                  f"The controller runs on CLK ({1e-6 / trim.PERIOD:g} MHz) on layer 1. The "
-                 "comparators evaluate on the rising edge. gl_ctrl registers CMP1 to CMP3 on the "
-                 f"falling edge, {half:g} ns later, and switches the units on the next rising "
-                 f"edge. A run of {self.parameters['K_UP']} trips adds a unit to "
+                 "comparators evaluate on the rising edge, and their held levels C1 to C3 "
+                 "hold until just after the next one. gl_ctrl takes them at that next rising "
+                 "edge straight into its next-state logic, so a trip switches the units there, "
+                 "and registers them on the same edge as CMP1 to CMP3 for the host. "
+                 f"A run of {self.parameters['K_UP']} trips adds a unit to "
                  f"the proactive group and a run of {self.parameters['K_DOWN']} cycles without a "
                  "trip removes one. A unit toggles at most once a cycle.", "",
                  "The clock reaches the comparators of layers 2 and 3 through up shifters, and "
                  "their decisions return through down shifters. One comparator delay and two "
-                 f"shifter delays must therefore fit in the {half:g} ns before the falling edge. "
-                 "The delays are listed below.", ""]
+                 f"shifter delays must therefore fit in the {settle_ns:g} ns after the rising "
+                 "edge that the controller's constraints allow (`flow/gl_ctrl.sdc`); its "
+                 "next-state logic has the rest of the cycle. The delays are listed below.", ""]
         entries = [self.macro.entry("cmp_delay")]
         entries += [run.entry("ls_delay_block") for cell, run in self.cells if cell == "gl_ls"]
         entries += [self.macro.entry("chain_delay")]

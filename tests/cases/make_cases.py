@@ -113,32 +113,53 @@ def reset():
 
 # ----------------------------------------------------------------------------
 # controller nets: unit 0 and 3 toggle every 10 ns cycle, unit 1 every other
-# cycle, unit 2 never; group bit 0 always set, bit 1 for the second half of
-# the window (1.5..3 us)
+# cycle, unit 2 never; the free register (high: unit outside the group) has
+# unit 0 in the group always and unit 1 for the second half of the window
+# (1.5..3 us)
 # ----------------------------------------------------------------------------
 def controller():
-    header = ["time", "v(vl)"] + [f"v(xdut.st{unit})" for unit in range(4)] + \
-             [f"v(xdut.xctrl.group_{unit})" for unit in range(4)]
+    free_nets = [f"v(xdut.xctrl.free_{unit})" for unit in range(4)]
+    header = ["time", "v(vl)"] + [f"v(xdut.st{unit})" for unit in range(4)] + free_nets
     rows = []
     for t in times(3e-6, 3000):
         cycle = int((t + 5e-9) // 10e-9)
         states = [cycle % 2, (cycle // 2) % 2, 0, (cycle + 1) % 2]
-        group = [1, 1 if t >= 2.25e-6 else 0, 0, 0]
-        rows.append([t, 1.4] + [1.4 * bit for bit in states] + [1.4 * bit for bit in group])
+        free = [0, 0 if t >= 2.25e-6 else 1, 1, 1]
+        rows.append([t, 1.4] + [1.4 * bit for bit in states] + [1.4 * bit for bit in free])
     write("controller_toggles.dat", header, rows)
 
 
 # ----------------------------------------------------------------------------
-# dr3: CMP2 follows the layer-2 latch Q2 except in cycles 20, 41 and 77
+# dr3: the clock rises at 5 ns + 10 ns k and evaluation k begins there; Q2
+# shows its decision from 2.5 ns after that edge, CMP2 from 2.7 ns, until
+# the same instants of the next evaluation.  CMP2 differs from Q2 where the
+# controller takes it (before the next rising edge) after evaluations 20 and
+# 77 (the whole hold) and 41 (from 1 ns after the falling edge, the way an
+# undecided evaluation resets the down shifter); after evaluations 60 and 66
+# CMP2 settles late, 1.5 ns after the falling edge, and is right by the next
+# rising edge, so neither is a miss.
 # ----------------------------------------------------------------------------
 def dr3():
+    def decision(k):
+        return (k // 3) % 2
+
+    def held(t):
+        k = math.floor((t - 5e-9) / 10e-9)          # evaluation begun at the last rising edge
+        since = t - 5e-9 - 10e-9 * k
+        settle = 6.5e-9 if k in (60, 66) else 2.7e-9
+        if since < settle:
+            k -= 1
+            since += 10e-9
+        level = decision(k)
+        if k in (20, 77) or (k == 41 and since >= 6e-9):
+            level ^= 1
+        return level
+
     rows = []
     for t in times(850e-9, 8500):
-        cycle = int(t // 10e-9)
-        clock = 1.5 if (t % 10e-9) < 5e-9 else 0.0
-        below = (cycle // 3) % 2
-        held = below ^ (cycle in (20, 41, 77))
-        rows.append([t, clock, 1.5, 3.0, 1.5 + 1.5 * below, 1.5 * held])
+        clock = 1.5 if (t % 10e-9) >= 5e-9 else 0.0
+        below = decision(math.floor((t - 7.5e-9) / 10e-9))
+        rows.append([t, clock, 1.5, 3.0, 1.5 + 1.5 * below, 1.5 * held(t)])
     write("dr3_three_misses.dat", ["time", "v(clk)", "v(vl)", "v(vh)", "v(q2)", "v(cmp2)"], rows)
 
 

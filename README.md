@@ -123,7 +123,7 @@ The ports of `glass_ladder` are listed below in their SPICE order.
 | EN | layer 1 | low: every power switch open (trim mode, the tester forces every layer) |
 | REF1, REF2, REF3 | layer k | reference, 0.75 V above the layer's lower rail |
 | TRIM1_3..TRIM1_0, TRIM2_3..0, TRIM3_3..0 | layer k | static 4-bit trim code of each rail |
-| CMP1, CMP2, CMP3 | layer 1 | held comparator levels, registered at CLK falling: 1 while layer k is below its threshold |
+| CMP1, CMP2, CMP3 | layer 1 | held comparator levels, registered at CLK rising (the edge where they act, after their evaluation on the rising edge before): 1 while layer k was below its threshold |
 
 ## 5. Blocks
 
@@ -140,7 +140,7 @@ SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells by `synth/`.
 | gl_cmp | StrongARM comparator, nfet_01v8_lvt pair of 6 µm² in common centroid |
 | gl_trim | string of identical res_high_po units, 16 taps of 4 mV at the layer, compensated divider of 11 and 9 equal MIM units |
 | gl_phase | non-overlapping phase generator, dead time 0.6 to 1 ns |
-| gl_ctrl | comparator registers, unit states, proactive group (K_up = 4, K_down = 8), round robin; 18 flip-flops |
+| gl_ctrl | comparator levels taken at CLK rising, unit states, proactive group (K_up = 4, K_down = 8), round robin as a one-hot candidate; 23 flip-flops, every next state worked out for both values of the trip |
 | glass_ladder | the macro: 4 units, 4 phase generators, 28 shifters, 3 comparators and strings, controller |
 
 ## 6. Layout
@@ -386,7 +386,7 @@ The constraints in `flow/gl_ctrl.sdc` are listed in the table below.
 | port | constraint |
 |---|---|
 | CLK | 10 ns, driven by clkbuf_4 |
-| C1..C3 | arrive 1.05 to 3.6 ns after CLK rises (the comparator and down shifter at the fast and slow corners), taken on the falling edge |
+| C1..C3 | arrive 1.05 to 3.6 ns after CLK rises (the comparator and down shifter at the fast and slow corners), taken at the next rising edge |
 | RST_N, EN | asynchronous clears: released within 5 ns of the pin, no hold check |
 | ST0..ST3 | settled within 5 ns of CLK rising, 10 fF (gl_phase gates and wire) |
 | CMP1..CMP3 | 2 ns before the next CLK rise at the host, 20 fF |
@@ -411,7 +411,7 @@ patch's first lines say that it is a deliberate test bug.
 | ls_bias_gate_via_missing (`signoff/gl_ls.toml`) | the via that brings VLO to the gate of gl_ls's bias device left out of the layout | LVS of gl_ls (a floating gate) |
 | phase_delay_bypassed | gl_phase's P gate wired to the Q gate's own output, not the end of Q's delay line | row `unit_overlap`: both switches of a half-bridge conduct for 0.80 ns at ff_hot (1.12 ns at ss_cold); unit_chain's dead time falls to 0.07 to 0.17 ns at ss, -20 C with low passives |
 | flycap_multiplier_dropped | gl_flycap's MIM capacitor with its multiplier at 1, not 11 | row `model_floor`: the model, characterised on the faulty netlist, falls to 0.87 V at ss_hot |
-| ctrl_pointer_from_old | gl_ctrl's round-robin pointer stepped from its old value, not from the pick | `make logic-test` (FAIL round robin) |
+| ctrl_pointer_from_old | gl_ctrl's round-robin pointer stepped from its old place, not from the pick: a pointer at unit 0 inside the group stays there after a trip | `make logic-test` (FAIL round robin) |
 
 In `.ci/run` on commit 6307b4d signoff's faults check caught every one: 3 of
 3 in the macro's configuration (162 s) and 1 of 1 in gl_ls's.

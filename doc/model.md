@@ -37,9 +37,9 @@ so four units toggling every cycle give G = 8 C_fly alpha / (2 - alpha) /
 
 Each comparator compares its layer with its threshold at the rising clock
 edge (the compensated tap follows the layer without lag) and its decision
-reaches the controller t_cmp,k later.  The controller takes it on the falling
-edge as in the macro, and a unit's new phase closes t_switch after its state
-edge.  The controller logic draws i_logic_idle plus the share of
+reaches the controller t_cmp,k later.  The controller takes it at the next
+rising edge as in the macro (as long as t_cmp,k stays under a cycle), and a
+unit's new phase closes t_switch after its state edge.  The controller logic draws i_logic_idle plus the share of
 i_logic_full - i_logic_idle that the units' toggles in the cycle take.
 
 ## 2. Parameters
