@@ -5,22 +5,23 @@ Seen: `make flow` on the working tree of commit 15dcdd8 with the flow
 and a 5 % derate), and the same figures from the `logic_flow` bench of
 `.ci/run` on commit 6307b4d.  Routed with no violation; hold slack +2.52 ns (slow) and
 +0.26 ns (fast), setup slack +1.46 ns at the fast view, but -6.96 ns at the
-slow view (row `flow_setup_slack_slow`).
+slow view (row `flow_setup_slack_slow`, locked since; finding R4-1 of the
+design review).
 
 The slow view is ss at -40 C and 1.28 V, the kit's only Liberty at or below
 layer 1's floor of 1.32 V.  There a dfrtp_1 takes 2.3 ns from clock to Q,
 a dfstp_1 up to 5.0 ns and an or3_1 3.9 ns, and the clock tree adds 1.4 ns
-to the rising edge and 2.1 ns to the falling one.  What fails:
+to the rising edge and 2.1 ns to the falling one.  What failed:
 
 - every path from the comparator registers `cmp_q`, taken on the falling
   edge, to the rising-edge registers (`group`, `st`): -6.96 ns, with half a
   cycle to travel;
 - the full-cycle paths from `group` through the pointer logic to `st`,
-  which need 13.9 ns;
+  which needed 13.9 ns;
 - CMP1..3 at the host, 3.1 to 4.6 ns late, since the clock latency and the
-  clock-to-Q already pass the next rising edge.
+  clock-to-Q already passed the next rising edge.
 
-The same routed block timed at other slow views gives the worst setup slack
+The same routed block timed at other slow views gave the worst setup slack
 listed below (not a gate, for the size of the miss).
 
 | view | worst setup slack |
@@ -31,15 +32,59 @@ listed below (not a gate, for the size of the miss).
 | ss, 100 C, 1.40 V | -0.16 ns |
 | ss, -40 C, 1.60 V | +0.47 ns |
 
-Cause: the controller's logic is too deep for 100 MHz with cells at the
-layer's floor, and the falling-edge capture of the comparators leaves the
-trip half a cycle.  The whole-macro benches run the same synthesised netlist
-at ss, -20 C with layer 1 at 1.37 V and above, where it works (every row of
-those benches met on commit 6f23eb7); static timing at the floor and -40 C
-is the stricter case, and it is not met.
+Cause: the controller's logic was too deep for 100 MHz with cells at the
+layer's floor, and the falling-edge capture of the comparators left the
+trip half a cycle.
 
-Fix: not made.  Taking C1..C3 on the rising edge removes the half-cycle
-paths but adds a cycle to the loop, which moves the ripple and the floor of
-every whole-macro row; the full-cycle paths would still need shallower
-logic (a registered pick, one-hot pointer).  The row stands on
-`signoff/pending` with its figure.
+## What was ruled out
+
+Measured for issue 13 on scratch copies of the RTL and the flow settings:
+
+| change to the RTL of commit 371480d | what it gave |
+|---|---|
+| comparator register on the rising edge, so a trip acts a cycle later | the model (`gl_model_run`, load1, 3 us): layer 1's ripple 76.6 mV at ff_hot against 25.9 mV (row: 60 mV), 27.4 against 11.6 mV at tt |
+| the trip from C1..C3 directly at the rising edge | the model's figures unchanged to the last digit; setup at the slow view -4.18 ns, worst path from a set flip-flop of the group (5.36 ns from its clock) |
+| the same, the group in reset flip-flops, stored inverted | -1.50 ns, worst path from the group through the round-robin pick into `st` |
+| the same, the pick and every next state worked out a cycle ahead for both trips | -3.12 ns on the pick's own path (or3_1 3.63 ns, o311a_1 3.35 ns); with stacked cells kept out, -3.20 ns through two mux2_4 of 2 ns each |
+
+So no pipeline stage in the trip path (the loop may not gain a cycle), and
+encoding alone does not close it.
+
+## Fix
+
+`rtl/gl_ctrl.sv` was restructured (the function is unchanged):
+
+- C1..C3 are taken at the rising edge that ends their cycle, straight into
+  the next-state logic; CMP1..3 are registered on that edge too.  The held
+  levels hold until about 1 ns after it (row `held_level` now reads them
+  2 ns before it).
+- The round robin is a one-hot candidate register and one bit.  The pointer
+  moves to pick + 1, which lies above the group unless the pick was unit 3,
+  when it wraps to 0; so it can lie inside the group only at unit 0, and
+  then the candidate is the first free unit.  After a trip the candidate
+  shifts up one place (or becomes the new group's first free unit after
+  unit 3); after a down run with the pointer at unit 0 it follows the group
+  down.  No priority encoder and no pointer compare remain.
+- The group is kept as its free units in reset flip-flops, and the pointer
+  bit inverted, so that no set flip-flop is left.
+- Every register's next value is worked out from registers for both values
+  of the trip, which only selects.
+
+Flow settings: the families of `synth/stacked_cells.txt` (three or more
+devices in series, muxes, adders, or2 and and2) are kept out of synthesis
+and repair, and of the macro's own synthesis too; the ports ST0..3 are not
+buffered.  Each step, `make flow` on the working tree:
+
+| step | slow setup | worst path at the slow view |
+|---|---|---|
+| new RTL, the stock cell set | -1.41 ns | C2 through an or3_4 of 4.40 ns into `candidate` |
+| run ends kept as flip-flops, the stacked families kept out | -0.44 ns | C3 through two or2 of 2.1 ns each into `st` |
+| or2 and and2 kept out as well | +0.13 ns | ST2: flip-flop and its output buf_2 (0.86 ns) against half a cycle |
+| input ports alone buffered | +0.79 ns | ST3 |
+| run ends decoded again (21 flip-flops, kept) | +0.78 ns | ST3; register to register +1.09 ns, from C1..C3 +1.05 ns |
+
+The kept design: FLOW_FIGURES
+
+## The macro
+
+MACRO_FIGURES

@@ -32,4 +32,8 @@ an edge (`.ci/run` on commit 6f23eb7), 71 to 93 fJ before.  The static bias
 is a larger share of an edge's energy than before, and the start-up margin
 is not given back for it.
 
-The item stays on `signoff/pending`.
+The item stays on `signoff/pending`.  Since issue 13 it is the row
+`ls_energy_block` of `signoff/gl_ls.toml` on the figure that `gl_ls_drive`
+prints, with `out_of_reach` and one record an attempt
+(`doc/failures/records/shifter-energy-1.md` to `-3.md`): it is still measured
+and printed as unmet with its figure.

@@ -29,4 +29,6 @@ a conductance 15 % lower, not simulated) it would take about 11 mV from layer
 
 Best figure: 2.87 pJ (ss_cold) to 3.53 pJ (ff_hot), as drawn.  The efficiency
 rows, which this budget serves, are met at every corner, so the row stays on
-`signoff/pending` with these three attempts.
+`signoff/pending` with these three attempts.  Since issue 13 the row carries
+`out_of_reach` with one record an attempt (`doc/failures/records/unit-energy-1.md`
+to `-3.md`): it is still measured and printed as unmet with its figure.
