@@ -7,6 +7,9 @@ R2-3), and the first landed circuit was reviewed by running it outside the
 locked corners (R3-1).  The crossing sweep that R3-1 asked for is entry X-1.
 The sign-off of the drawn core on commit 9d5e400 found two more (C-1 and
 C-2), both fixed since, and the controller's first flow run one more (L-1).
+The review of the drawn core, model and flow on commit 371480d found three
+(R4-1 to R4-3): R4-1 is the controller's timing of entry L-1, and R4-2 and
+R4-3 have entries of their own.
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the run or test that covers it with what that run showed.
 
@@ -58,12 +61,15 @@ same commit.
      - Return-to-zero comparator outputs through an edge-coupled latch read
        inverted.
      - gl_ls acts on rising edges only (S sets, R resets); CMP levels are
-       held and registered on layer 1 at CLK falling.  dr3_shift at every
-       corner (row ``held_level``).
-     - ``.ci/run`` on commit 6f23eb7: 0 mismatches in 82 sampling
-       instants at every corner.  On 9d5e400, 1 at ss_cold (59 trips),
-       where an undecided evaluation reset the down shifter a cycle before
-       the comparator's own latch followed (entry C-2).
+       held on layer 1 and, since commit 81faa60, taken by the controller
+       at the next CLK rising edge (at CLK falling before).  dr3_shift at
+       every corner (row ``held_level``), read 2 ns before each rising
+       edge since 81faa60 (at each falling edge before).
+     - ``.ci/run`` on a clean clone of commit 81faa60: 0 mismatches in 82
+       sampling instants at every corner (41 to 57 trips).  On 6f23eb7, 0
+       at the falling edges.  On 9d5e400, 1 at ss_cold (59 trips), where
+       an undecided evaluation reset the down shifter a cycle before the
+       comparator's own latch followed (entry C-2).
    * - DR4
      - high
      - The string tap lags the layer, so the loop trips 13-40 mV below the
@@ -257,18 +263,62 @@ same commit.
        ss_cold`` on the files of commit 6f23eb7: no mismatch in 82
        instants (58 trips).  ``.ci/run`` on
        commit 6f23eb7: none at any corner; cmp_delay 1.05 to 2.03 ns.
-   * - L-1
-     - medium
+   * - L-1 (R4-1)
+     - serious
      - The controller's first pass through the stock OpenROAD flow: at the
        slow Liberty view (ss, -40 C, 1.28 V, the only one at or below
-       layer 1's 1.32 V floor) with a 5 % derate, setup fails by 6.96 ns.
-     - Cause: the comparator registers, taken on the falling edge, leave the
-       trip half a cycle, and the full-cycle paths need 13.9 ns at that view
-       (``doc/failures/ctrl-timing-slow.md``).  No fix yet; capturing on the
-       rising edge adds a cycle to the loop and moves every whole-macro row.
-       Rows ``flow_setup_slack_slow`` and the other flow rows
-       (``logic_flow`` bench).
-     - Open.  ``make flow`` on the working tree of commit 15dcdd8 and the
-       ``logic_flow`` bench of ``.ci/run`` on commit 6307b4d: no
-       routing violation, hold +2.52 ns (slow) and +0.26 ns (fast), setup
-       +1.46 ns (fast) and -6.96 ns (slow); on ``signoff/pending``.
+       layer 1's 1.32 V floor) with a 5 % derate, setup failed by 6.96 ns
+       (finding R4-1 of the review on commit 371480d): a comparator level
+       registered on CLK falling passed an or3_1 (3.93 ns), an and3_4 and
+       an a221o_1 into a set flip-flop in half a cycle, and the round-robin
+       pick needed 13.9 ns of a 10 ns cycle.  A pipeline stage in the trip
+       path is no fix: a trip a cycle later gives 76.6 mV of ripple at
+       ff_hot in the model (row: 60 mV).
+     - Fixed on commit 81faa60 (``doc/failures/ctrl-timing-slow.md``):
+       C1..C3 taken at the next rising edge straight into the next-state
+       logic (the same latency) and CMP1..3 registered there; the round
+       robin as a one-hot candidate that shifts and one bit for a pointer
+       wrapped to unit 0 inside the group; the group as its free units;
+       reset flip-flops only; every next state worked out for both trips,
+       which only selects; the stacked cell families, muxes, or2 and and2
+       kept out of synthesis (``synth/stacked_cells.txt``); input ports
+       alone buffered.  Rows ``flow_setup_slack_slow`` and the three other
+       flow rows, locked since (R4-3), and every whole-macro row.
+     - Met.  ``.ci/run`` on a clean clone of commit 81faa60: no routing
+       violation, setup +0.78 ns (slow) and +4.50 ns (fast), hold +0.26 ns
+       at both; every locked row of the macro met at every corner.  Layer
+       1 on load1, before (commit 6307b4d and 371480d) and after: tt
+       1.3964 and 1.3943 V, ripple 8.1 and 21.3 mV (another limit cycle of
+       the loop at tt); ss_hot 1.3661 and 1.3665 V, ripple 5.6
+       and 4.9 mV; ff_hot 1.3835 and 1.3828 V, ripple 40.0 and
+       41.6 mV.  The RTL, gate-level and model benches: 0 failures.  The
+       planted fault ``ctrl_pointer_from_old``, written again as the same
+       slip in the new RTL, is caught (FAIL round robin).
+   * - R4-2
+     - serious
+     - ``make trim SEED=7`` stopped with ``SIGNOFF ERROR``: signoff draws
+       no single mismatch sample (``--samples 1`` is refused).
+     - The target runs the pair that ``--seed 7`` draws (``--samples 2``),
+       at 27 C at every corner, and ``tools/trim_table.py`` prints the
+       first sample alone: corner, rail, code, threshold before and after
+       trim; the second is simulated and not printed (README, section 2).
+       ``make mismatch SEEDS=20`` prints the same table's spread.  Tests:
+       ``tests/test_trim_table.py`` on cases of its own.
+     - Fixed.  ``make trim SEED=7`` on a clean clone of commit 81faa60
+       printed its table at all five corners in 3.9 min (README, section
+       2: codes 8, 8 and 6, every rail within 2.3 mV of 1.40 V after trim);
+       ``make mismatch SEEDS=20`` on the working tree of the same change
+       printed the spread of 100 runs in 37.8 min at JOBS=2.
+   * - R4-3
+     - medium
+     - The lock missed the logic's three bench rows and the flow's five
+       rows: they stood only in the project's configuration, where they
+       could be edited.
+     - The owner locked them, with a typical-only row of the main function
+       (``l1_min_typical``); ``signoff/glass_ladder.limits.toml`` is again
+       an equal copy of the lock, and the project's configuration drops
+       its eight copies.  Run: ``signoff lock`` and ``signoff run``.
+     - Fixed.  ``signoff lock`` on commit 7bda103: LOCK PASS; in
+       ``.ci/run`` on a clean clone of 81faa60 the eight rows and
+       ``l1_min_typical`` (1.3943 V at tt) are judged from the limits
+       file and met.

@@ -25,41 +25,52 @@ cycle, and each trip gives one more unit a toggle (hybrid single-bound control).
 The table below gives the figures of the specification's rows at the typical
 corner (tt: 4.5 V, 27 C) and the worst of the five corners.  They were printed
 by `.ci/run` (`signoff run signoff/glass_ladder.toml`) on a clean clone of
-commit 6307b4d, from transistor-level simulation of the whole macro with
+commit 81faa60, from transistor-level simulation of the whole macro with
 the drawn core (gl_cmp, gl_trim, gl_ls) taken from its C-only extraction and
 every other block from its schematic; every run writes its figures to
-`build/signoff/glass_ladder/spec/values.csv`.  The transistor figures are
-the same, to the last digit, as on commit 6f23eb7, where the circuits last
-changed; the model's two rows come from the model bench of the same run
-(section 10).  `doc/datasheet.md` gives every row with its corners.
+`build/signoff/glass_ladder/spec/values.csv`.  The model's two rows come
+from the model bench of the same run (section 10), and the controller's rows
+from its benches and flow (section 11).  `doc/datasheet.md` gives every row
+with its corners.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.396 V | 1.366 V (ss_hot) | met |
-| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 8.1 mV | 40.0 mV (ff_hot) | met |
-| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 57.2 % | 49.3 % (ss_hot) | met |
+| l1_min: layer 1 minimum, 1 mA on layer 1 (load1) | ≥ 1.32 V | 1.394 V | 1.367 V (ss_hot) | met |
+| l1_min_typical: the same row at tt alone | ≥ 1.32 V | 1.394 V | tt only | met |
+| l1_ripple: layer 1 ripple (load1) | ≤ 60 mV | 21.3 mV | 41.6 mV (ff_hot) | met |
+| efficiency, 1 mA on layer 1 (load1) | ≥ 45 % | 56.9 % | 49.2 % (ss_hot) | met |
 | trim_threshold after trim, 20 samples (trim) | 1.385 to 1.415 V | 1.3981 to 1.4020 V | 1.3966 V (ff_hot) and 1.4034 V (ff_cold) | met |
 | trim_before, reported (trim) | none | 1.3748 to 1.4135 V | 1.3745 to 1.4141 V (ff_hot) | reported |
 | cmp_delay at 10 mV, layer at 1.32 V (cmpdelay, extracted core) | ≤ 3 ns | 1.42 ns | 2.03 ns (ss_cold) | met |
 | startup_settle after a 1 µs ramp (startup) | ≤ 1.5 µs | 0 µs | 0 µs at every corner | met |
-| startup_peak (startup) | ≤ 1.95 V | 1.561 V | 1.635 V (ff_hot) | met |
-| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 244 µW | tt only | met |
-| model_agreement: model against transistors, layer 1 minimum on load1 (model) | ≤ 20 mV | 2.9 mV | 6.7 mV (ss_cold) | met |
-| eff_two_layers: 1 mA on two layers, worst pair (model, stretch) | ≥ 60 % | 74.4 % | 66.3 % (ss_hot) | met |
+| startup_peak (startup) | ≤ 1.95 V | 1.562 V | 1.637 V (ff_hot) | met |
+| ctrl_power, balanced 1 mA loads (balanced) | ≤ 300 µW | 248 µW | tt only | met |
+| model_agreement: model against transistors, layer 1 minimum on load1 (model) | ≤ 20 mV | 4.0 mV | 7.4 mV (ss_cold) | met |
+| eff_two_layers: 1 mA on two layers, worst pair (model, stretch) | ≥ 60 % | 73.6 % | 65.9 % (ss_hot) | met |
+| logic_rtl, logic_reset_gate, logic_model_bench: failed checks (logic) | 0 | 0, 0, 0 | run once | met |
+| flow_route_drc: routing violations of the controller (logic_flow) | 0 | 0 | run once | met |
+| flow setup slack, slow and fast views, 5 % derate (logic_flow) | ≥ 0 ns | +0.78 ns slow, +4.50 ns fast | run once | met |
+| flow hold slack, slow and fast views, 5 % derate (logic_flow) | ≥ 0 ns | +0.26 ns slow, +0.26 ns fast | run once | met |
 
+The controller was redesigned on commit 81faa60 so that it meets timing at
+the slow Liberty view (section 11, finding R4-1 of the review): the same
+function, cycle for cycle, with the comparator levels taken at the rising
+edge where they act.  Against commit 6307b4d layer 1's minimum moved by
+-2.1 mV at tt and +0.4 mV at ss_hot, and the ripple at ff_hot from 40.0 to
+41.6 mV; at tt the loop moved from its 8 mV limit cycle to its 21 mV one
+(section 14), and the efficiency from 57.2 to 56.9 %
+(`doc/failures/ctrl-timing-slow.md` gives the three corners before and after).
 The macro starts at every corner since commit 6f23eb7: on 9d5e400 it did not
 start at ss_cold, because the input ramp pulled the bias node of the upper
 layers' shifters down and their bias current, 0.02 µA there, could not lift
 it back; the shifter's bias is now an lvt device with 11 times that current
-(`doc/failures/startup-ss-cold.md`, review entry C-1).  The controller power
-rose with it from 178 to 244 µW, the shifters' share from 40 to 105 µW.  The stretch row of 30 mV
-ripple is missed at ff_hot (40.0 mV) and met at the other corners.  The
-controller power at balanced loads splits into 57 µW of logic and clock
+(`doc/failures/startup-ss-cold.md`, review entry C-1).  The stretch row of
+30 mV ripple is missed at ff_hot (41.6 mV) and met at the other corners.  The
+controller power at balanced loads splits into 61 µW of logic and clock
 buffers, 54 µW of comparators, 105 µW of shifters (their bias included) and
 28 µW of strings; the phase generators are idle because no unit toggles.
-At tt layer 1 sees 2.31 unit toggles a cycle with a proactive group
-of 2 units.  At tt the loop has more than one limit cycle (section 14): 1.2 µs of
-the same stimulus gave 21 mV of ripple without `bypass` and 9 mV with it.
+At tt layer 1 sees 2.36 unit toggles a cycle with a proactive group of 2.05
+units on average.
 The project's own rows (each loaded layer alone, RST_N released under load,
 the held comparator level, the ramp trip, the unit toggle energy, the drive
 chain of the shifters with mismatch and during power-up, the trim range and the crossings of
@@ -67,7 +78,10 @@ finding R3-1) are given with their figures in the review table,
 `doc/design_review.rst`.
 
 Rows not met at some corner, and every part of the specification not built yet,
-are listed with their figures in `signoff/pending`, which CI prints.
+are listed with their figures in `signoff/pending`, which CI prints: the
+unit toggle energy and the shifter's edge energy, both out of reach after
+three recorded attempts and still measured and printed as unmet, and the CI
+run time.
 
 ## 2. Set-up
 
@@ -98,6 +112,53 @@ The model, its records, the controller's flow and the datasheet:
     make model-records            # efficiency over load mixes, load-step histograms
     make flow                     # gl_ctrl through the stock OpenROAD flow
     make datasheet COMMIT=HASH    # doc/datasheet.md from the sign-off run in build/signoff
+
+The specification's targets, each tried once as a new user would, with the
+wall time of that try on this machine (8 cores):
+
+| target | what it does | try | wall time |
+|---|---|---|---|
+| `make typ` | load1 (3 µs, 1 mA on layer 1) at tt; prints each layer's minimum and ripple and the efficiency | the same bench in `.ci/run` on a clean clone of 81faa60 (section 9) | 33.2 min |
+| `make corners` | load1 at ss_cold, ss_hot, ff_cold and ff_hot, JOBS=4 at once | the same runs in that `.ci/run` | 46.4 min (ff_cold, the longest) |
+| `make mismatch SEEDS=20` | the trim bench over 20 mismatch samples at every corner, trimmed and read at 27 C; prints each corner's and rail's thresholds before and after trim (min, mean, max, sigma) and the codes used | `make mismatch SEEDS=20 JOBS=2` on the working tree of commit 81faa60 before it was committed, not on a clean clone: a clean clone's try was stopped to leave the machine to the second `.ci/run` (its trim bench runs the same 100 simulations at the corners' own temperatures, 76 one-core minutes in section 9) | 37.8 min at JOBS=2 |
+| `make trim SEED=7` | the seed's mismatch sample trimmed at 27 C at each corner's process and passives; prints corner, rail, code and threshold before and after trim | `make trim SEED=7` (JOBS=4) on a clean clone of 81faa60, beside a `.ci/run` of 7bda103 | 3.9 min |
+| `make core` | DRC, LVS, C-only extraction and the block rows of the three drawn cells, then the comparator's delay on the extracted core at every corner | `make core` on the same clone, beside the same run | 2.1 min |
+| `make model` | the model bench at CORNER (tt by default): every block characterised, the model and 0.6 µs of load1 on transistors | `make model` (tt) on the same clone, `make build` included, beside the same run | 12.6 min |
+| `make datasheet COMMIT=HASH` | `doc/datasheet.md` from the sign-off run in `build/signoff` | DATASHEET_TRY | DATASHEET_T |
+
+signoff draws no single mismatch sample, so `make trim SEED=7` runs the pair
+that `--seed 7` draws (`--samples 2`, samples 70001 and 70002) and prints the
+first alone: the second sample is simulated at every corner too, and not
+printed, which doubles the target's simulation time; signoff's own summary,
+which covers both, is left in `build/trim.log`.  The trim bench forces every
+layer itself, so the corner's input supply reaches neither target; both run at
+27 C (`--at temp=27`).  `tools/trim_table.py` prints the tables from the runs'
+own output and fails, printing nothing, on any missing or garbled run.
+
+`make trim SEED=7` printed, on that clone:
+
+```
+Mismatch sample 70001 (the first that --seed 7 draws): trim at 27 C, thresholds at 27 C.
+A threshold is the forced layer voltage below which the rail's comparator trips; before trim is code 7, errors are from 1.40 V.
+
+                        threshold              error       
+corner   rail code   before V   after V  before mV  after mV
+tt          1    8     1.3963    1.4004       -3.7      +0.4
+tt          2    8     1.3973    1.4012       -2.7      +1.2
+tt          3    6     1.4046    1.4005       +4.6      +0.6
+ss_cold     1    8     1.3966    1.4007       -3.4      +0.7
+ss_cold     2    8     1.3966    1.4004       -3.4      +0.4
+ss_cold     3    6     1.4044    1.4005       +4.5      +0.6
+ss_hot      1    8     1.3968    1.4009       -3.2      +0.9
+ss_hot      2    8     1.3963    1.4002       -3.7      +0.2
+ss_hot      3    6     1.4044    1.4004       +4.5      +0.4
+ff_cold     1    8     1.3959    1.3999       -4.1      -0.1
+ff_cold     2    8     1.3985    1.4023       -1.5      +2.3
+ff_cold     3    6     1.4049    1.4007       +4.9      +0.7
+ff_hot      1    8     1.3959    1.3999       -4.1      -0.1
+ff_hot      2    8     1.3981    1.4020       -1.9      +2.0
+ff_hot      3    6     1.4046    1.4007       +4.6      +0.7
+```
 
 ## 3. Sign-off
 
@@ -190,7 +251,7 @@ waveforms that a deck writes and print each figure as `name = number`.
 | unit_chain | kit flip-flop, gl_phase, three gl_ls a phase line and one ladder unit, at equal layers with 5 V/µs of common-mode slew and with layer 1 at 1.2 V | lost or added edges, shifter delay, dead time over the worst skew, switch overlap |
 | unit_powerup | the unit_chain stage with every node at 0, VIN ramped to the corner's input in 1 µs, layer 1 following a third of it up to 1.1 V, layers 2 and 3 sharing the rest, the unit toggling from 0.75 µs, 1.2 µs (about 2 min at ss_cold) | lost or added shifter edges after the ramp (the row) and during it |
 | unit_energy | one unit with its shifters and phase generator, layers held | energy of a unit toggle, dead time, switch overlap |
-| dr3_shift | rail 2's string, comparator and down shifter at the stacked rails | held level against the comparator |
+| dr3_shift | rail 2's string, comparator and down shifter at the stacked rails | held level against the comparator, 2 ns before each rising edge, where the controller takes it |
 | dr4_ramp | string, comparator and down shifter, the layer held 1.2 µs, then ramped through the threshold at -0.7, -0.1 and +0.7 V/µs; a fourth ramp at -0.03 V/µs gives the circuit's DC threshold | each trip against the DC threshold, beyond one sample of travel |
 | model | command: every block characterised at the corner, the real-number model built and run on the load1 stimulus, and 0.6 µs of the same stimulus on the transistors (section 10) | layer 1's minimum of both and their difference, the model's efficiency with two layers at 1 mA (worst pair) |
 | model_floor | command: the same characterisation and 3 µs of the model on load1 | the model's layer-1 floor |
@@ -225,104 +286,116 @@ where the unit stage's kit flip-flop stops toggling with its layer at 1.1 V.
 The only failure found outside the locked corners, the shifter at slow
 transistors with low passives below 100 C (finding R3-1), was fixed before
 the first sweep (commit 8a00079); its cases stand as rows of the macro's
-configuration.
+configuration.  The sweep was not run again for the controller of commit
+81faa60 (about 50 minutes of the whole machine, which this change did not
+have): its table is of the controller before.  What stands in for it: the
+crossing rows of R3-1 in `.ci/run` on 81faa60, among them ss with low
+passives at -20 C, the slowest logic that CI runs (layer 1 at least
+1.391 V there), and the controller's own timing at the kit's slowest view
+below layer 1's floor (section 11).
 
 ## 9. Run times
 
 The table below is the run table that `.ci/run` printed on a clean clone of
-commit 6307b4d (`python3 tools/run_table.py build/signoff/NAME`): each
+commit 81faa60 (`python3 tools/run_table.py build/signoff/NAME`): each
 run's wall time on one core, from the first and last file times of its
 folder, with 8 cores shared by the runs.  The trim bench runs one ngspice
-session a mismatch sample.
+session a mismatch sample.  Two runs of another checkout's load1 ran beside
+it at the lowest priority (nice 19), taking what the sign-off left idle.
 
 ```
 bench        corner   runs longest min  core min
-alone        ff_cold     1        21.2      21.2
-alone        ff_hot      1        17.9      17.9
-alone        ss_cold     1        20.0      20.0
-alone        ss_hot      1        17.7      17.7
-alone        tt          1        19.6      19.6
-balanced     tt          1        14.0      14.0
-cmp_noise    ff_cold     1         0.3       0.3
-cmp_noise    ff_hot      1         0.3       0.3
-cmp_noise    ss_cold     1         0.3       0.3
+alone        ff_cold     1        17.8      17.8
+alone        ff_hot      1        15.1      15.1
+alone        ss_cold     1        17.6      17.6
+alone        ss_hot      1        17.4      17.4
+alone        tt          1        17.8      17.8
+balanced     tt          1        13.9      13.9
+cmp_noise    ff_cold     1         0.1       0.1
+cmp_noise    ff_hot      1         0.2       0.2
+cmp_noise    ss_cold     1         0.2       0.2
 cmp_noise    ss_hot      1         0.2       0.2
 cmp_noise    tt          1         0.2       0.2
-cmpdelay     ff_cold     1         0.2       0.2
-cmpdelay     ff_hot      1         0.2       0.2
-cmpdelay     ss_cold     1         0.2       0.2
-cmpdelay     ss_hot      1         0.2       0.2
-cmpdelay     tt          1         0.2       0.2
-dr3_shift    ff_cold     1         0.6       0.6
-dr3_shift    ff_hot      1         0.6       0.6
-dr3_shift    ss_cold     1         0.6       0.6
-dr3_shift    ss_hot      1         0.5       0.5
+cmpdelay     ff_cold     1         0.3       0.3
+cmpdelay     ff_hot      1         0.3       0.3
+cmpdelay     ss_cold     1         0.3       0.3
+cmpdelay     ss_hot      1         0.3       0.3
+cmpdelay     tt          1         0.3       0.3
+dr3_shift    ff_cold     1         0.7       0.7
+dr3_shift    ff_hot      1         0.7       0.7
+dr3_shift    ss_cold     1         0.7       0.7
+dr3_shift    ss_hot      1         0.6       0.6
 dr3_shift    tt          1         0.7       0.7
-dr4_ramp     ff_cold     1         6.8       6.8
-dr4_ramp     ff_hot      1         7.0       7.0
+dr4_ramp     ff_cold     1         6.4       6.4
+dr4_ramp     ff_hot      1         5.8       5.8
 dr4_ramp     ss_cold     1         7.3       7.3
-dr4_ramp     ss_hot      1         5.9       5.9
-dr4_ramp     tt          1         6.2       6.2
-load1        ff_cold     1        42.5      42.5
-load1        ff_hot      1        32.9      32.9
-load1        ss_cold     1        27.1      27.1
-load1        ss_hot      1        30.1      30.1
+dr4_ramp     ss_hot      1         6.1       6.1
+dr4_ramp     tt          1         6.6       6.6
+load1        ff_cold     1        46.4      46.4
+load1        ff_hot      1        36.2      36.2
+load1        ss_cold     1        27.7      27.7
+load1        ss_hot      1        33.6      33.6
 load1        tt          1        33.2      33.2
-load1_short  ss_cold_vdd_4.5    1        12.8      12.8
-load1_short  ss_cold_vdd_4.7    1        13.5      13.5
-load1_short  ss_hot_temp_-20_vdd_4.5    1        15.4      15.4
-load1_short  ss_hot_temp_27_vdd_4.5    1        14.2      14.2
-logic        tt          1         2.9       2.9
-logic_flow   tt          1         3.3       3.3
-model        ff_cold     1        13.2      13.2
-model        ff_hot      1        11.7      11.7
-model        ss_cold     1        10.3      10.3
-model        ss_hot      1         9.6       9.6
-model        tt          1         9.9       9.9
-model_floor  ss_hot      1         2.9       2.9
-reset        ff_cold     1        27.4      27.4
-reset        ff_hot      1        20.5      20.5
-reset        ss_cold     1        19.2      19.2
-reset        ss_hot      1        21.0      21.0
-reset        tt          1        23.7      23.7
-startup      ff_cold     1        23.1      23.1
-startup      ff_hot      1        22.1      22.1
-startup      ss_cold     1        25.8      25.8
-startup      ss_hot      1        25.3      25.3
-startup      tt          1        21.7      21.7
-trim         ff_cold    20         1.0      18.6
-trim         ff_hot     20         0.9      12.8
-trim         ss_cold    20         1.0      15.3
-trim         ss_hot     20         0.9      15.3
-trim         tt         20         1.2      20.2
-trim_range_down ff_hot      1         0.6       0.6
-trim_range_down ss_cold     1         0.6       0.6
-trim_range_down tt          1         0.6       0.6
-trim_range_up ff_hot      1         0.6       0.6
-trim_range_up ss_cold     1         0.6       0.6
-trim_range_up tt          1         0.6       0.6
-unit_chain   ff_hot     20         0.7      11.4
-unit_chain   ss_cold    20         0.7       8.9
-unit_chain   ss_hot_temp_-20   20         0.7      12.5
-unit_energy  ff_hot      1         1.4       1.4
-unit_energy  ss_cold     1         1.6       1.6
-unit_energy  ss_hot      1         1.5       1.5
-unit_energy  tt          1         1.5       1.5
-unit_powerup ss_cold     1         1.9       1.9
-all                    224                 790.6
+load1_short  ss_cold_vdd_4.5    1        11.9      11.9
+load1_short  ss_cold_vdd_4.7    1        10.5      10.5
+load1_short  ss_hot_temp_-20_vdd_4.5    1        12.1      12.1
+load1_short  ss_hot_temp_27_vdd_4.5    1        12.7      12.7
+logic        tt          1         2.6       2.6
+logic_flow   tt          1         2.4       2.4
+model        ff_cold     1        10.7      10.7
+model        ff_hot      1         9.6       9.6
+model        ss_cold     1         9.5       9.5
+model        ss_hot      1        10.5      10.5
+model        tt          1        10.6      10.6
+model_floor  ss_hot      1         1.8       1.8
+reset        ff_cold     1        25.6      25.6
+reset        ff_hot      1        20.3      20.3
+reset        ss_cold     1        19.7      19.7
+reset        ss_hot      1        22.6      22.6
+reset        tt          1        22.0      22.0
+startup      ff_cold     1        24.9      24.9
+startup      ff_hot      1        21.7      21.7
+startup      ss_cold     1        26.0      26.0
+startup      ss_hot      1        26.4      26.4
+startup      tt          1        23.4      23.4
+trim         ff_cold    20         1.0      16.2
+trim         ff_hot     20         0.8      14.2
+trim         ss_cold    20         1.0      15.2
+trim         ss_hot     20         0.9      14.0
+trim         tt         20         1.1      16.9
+trim_range_down ff_hot      1         0.3       0.3
+trim_range_down ss_cold     1         0.3       0.3
+trim_range_down tt          1         0.3       0.3
+trim_range_up ff_hot      1         0.3       0.3
+trim_range_up ss_cold     1         0.3       0.3
+trim_range_up tt          1         0.3       0.3
+unit_chain   ff_hot     20         0.3       6.4
+unit_chain   ss_cold    20         0.4       7.0
+unit_chain   ss_hot_temp_-20   20         0.4       6.7
+unit_energy  ff_hot      1         1.8       1.8
+unit_energy  ss_cold     1         1.9       1.9
+unit_energy  ss_hot      1         1.8       1.8
+unit_energy  tt          1         1.8       1.8
+unit_powerup ss_cold     1         1.1       1.1
+all                    224                 759.0
 ```
 
-The drawn cells' configurations took 10 s (gl_cmp), 21 s (gl_ls, its planted
-fault included) and 11 s (gl_trim), and the macro's 104 min, of which the
-three planted faults took the last 3 min; `make test` ran beside them.  So
-`signoff run` of every configuration took 104 min on 8 cores and the whole
-`.ci/run` 104 min, with 791 one-core minutes.  Both are over the 40 min and
-280 one-core minutes that CI should take; the whole-macro benches alone take
-about 580 of those minutes, and the model bench takes 9.6 to 13.2 min a
-corner, over the 10 min it should at ss_cold, ff_hot and ff_cold.  The three
-attempts to cut the macro's time are recorded in `doc/failures/macro-runtime.md`
-and `doc/failures/block-runtime.md`, and the item stands on `signoff/pending`
-as `runtime`.
+The drawn cells' configurations took 12 s (gl_cmp), 20 s (gl_ls, its planted
+fault included) and 10 s (gl_trim), and the macro's 98 min, of which the
+three planted faults took the last 106 s; `make test` ran beside them.  So
+`signoff run` of every configuration took 98 min on 8 cores and the whole
+`.ci/run` 99 min, with 759 one-core minutes (104 min and 791 on commit
+6307b4d, on another machine of the same kind).  The new controller has
+1,018 transistors where the old one had 841 (the macro about 1,880 MOSFETs
+where it had 1,700); 1.2 µs of load1 at tt, four runs at once for each,
+took 4.8 % more one-core time with its first cut of 1,094 transistors than
+with the old controller (`doc/failures/ctrl-timing-slow.md`).  The
+whole-macro benches take 557 of the 759 minutes.  Both totals are over the
+40 min and 280 one-core minutes that CI should take, and the model bench
+takes 9.5 to 10.7 min a corner, over the 10 min it should at tt, ss_hot and
+ff_cold.  The three attempts to cut the macro's time are recorded in
+`doc/failures/macro-runtime.md` and `doc/failures/block-runtime.md`, and the
+item stands on `signoff/pending` as `runtime`.
 
 ## 10. Model
 
@@ -342,16 +415,17 @@ controller (current at idle and full rate) and the flying capacitor.  It
 then runs the model and the transistors on the load1 stimulus; the
 transistor run is 0.6 µs long, which holds layer 1's minimum within 1.5 mV
 at every crossing of the sweep on commit 6f23eb7 (the plan's 1.2 µs would
-take about 15 min a corner).  In `.ci/run` on commit 6307b4d the model
-bench took 9.6 to 13.2 min a corner and gave the figures below.
+take about 15 min a corner).  In `.ci/run` on a clean clone of commit
+81faa60 the model bench took 9.5 to 10.7 min a corner and gave the figures
+below.
 
 | corner | model (V) | transistors (V) | difference (mV) | two layers, model (%) |
 |---|---|---|---|---|
-| tt | 1.3935 | 1.3965 | -2.9 | 74.4 |
-| ss_cold | 1.3719 | 1.3786 | -6.7 | 67.2 |
-| ss_hot | 1.3614 | 1.3675 | -6.1 | 66.3 |
-| ff_cold | 1.3873 | 1.3909 | -3.6 | 77.6 |
-| ff_hot | 1.3831 | 1.3836 | -0.5 | 75.0 |
+| tt | 1.3920 | 1.3960 | -4.0 | 73.6 |
+| ss_cold | 1.3710 | 1.3784 | -7.4 | 66.8 |
+| ss_hot | 1.3604 | 1.3675 | -7.0 | 65.9 |
+| ff_cold | 1.3846 | 1.3899 | -5.2 | 76.7 |
+| ff_hot | 1.3805 | 1.3828 | -2.3 | 74.0 |
 
 The self-checking bench around the model (`tb/gl_model_tb.sv`) loads each
 layer alone with 1 mA and then makes 200 random steps of every layer's load
@@ -391,14 +465,28 @@ The constraints in `flow/gl_ctrl.sdc` are listed in the table below.
 | ST0..ST3 | settled within 5 ns of CLK rising, 10 fF (gl_phase gates and wire) |
 | CMP1..CMP3 | 2 ns before the next CLK rise at the host, 20 fF |
 
-The block routes with no violation and meets hold at both views (+2.52 ns
-slow, +0.26 ns fast) and setup at the fast one (+1.46 ns), but misses setup
-at the slow view by 6.96 ns (the `logic_flow` bench in `.ci/run` on commit
-6307b4d, the same figures as `make flow`): the comparator registers, taken on the
-falling edge, leave the trip half a cycle, and the full-cycle paths need
-13.9 ns there.  The cause and the views around it are in
-`doc/failures/ctrl-timing-slow.md`; the row stands on `signoff/pending`.
-The flow takes about 3 min on two threads.
+The controller (`rtl/gl_ctrl.sv`) takes C1..C3 at the rising edge that ends
+their cycle straight into its next-state logic, so a trip still acts at the
+first rising edge after its evaluation, and registers them on that edge as
+CMP1..3.  Every register's next value is worked out from registers for both
+values of the trip, which only selects between them: the round robin is a
+one-hot candidate that shifts up a place after each trip, with one bit for a
+pointer that has wrapped to unit 0 inside the group; the group is kept as
+its free units; every flip-flop is a reset flip-flop (21 dfrtp_1).  The cell
+families of `synth/stacked_cells.txt` (three or more devices in series,
+muxes, adders, or2 and and2, each 2 to 5 ns at the slow view) are kept out
+of the flow and of the macro's own synthesis, and only the input ports are
+buffered.
+
+In `.ci/run` on a clean clone of commit 81faa60 the `logic_flow` bench gave
+no routing violation, setup slack +0.78 ns at the slow view and +4.50 ns at
+the fast one, and hold slack +0.26 ns at both: the four locked slack rows
+are met.  At the slow view the worst setup paths are ST0..3 against half a
+cycle (+0.78 ns), register to register +1.09 ns and from C1..C3 +1.05 ns.
+On commit 6307b4d setup missed by 6.96 ns at the slow view (finding R4-1,
+review entry L-1); each step from there is in
+`doc/failures/ctrl-timing-slow.md`.  The flow takes about 2.5 min on two
+threads.
 
 ## 12. Planted faults
 
@@ -413,8 +501,9 @@ patch's first lines say that it is a deliberate test bug.
 | flycap_multiplier_dropped | gl_flycap's MIM capacitor with its multiplier at 1, not 11 | row `model_floor`: the model, characterised on the faulty netlist, falls to 0.87 V at ss_hot |
 | ctrl_pointer_from_old | gl_ctrl's round-robin pointer stepped from its old place, not from the pick: a pointer at unit 0 inside the group stays there after a trip | `make logic-test` (FAIL round robin) |
 
-In `.ci/run` on commit 6307b4d signoff's faults check caught every one: 3 of
-3 in the macro's configuration (162 s) and 1 of 1 in gl_ls's.
+In `.ci/run` on a clean clone of commit 81faa60 signoff's faults check caught
+every one: 3 of 3 in the macro's configuration (106 s) and 1 of 1 in gl_ls's.
+The controller's fault was written again for the new RTL as the same slip.
 
 ## 13. Datasheet
 
@@ -441,4 +530,12 @@ model, schematic or extracted with its corner and run.
   back.  Start-up settles at once all the same (section 1).
 - At tt the loop has more than one limit cycle, and a change of the
   simulator's time steps can move the run from one to another (layer 1's
-  ripple 9 or 21 mV, `doc/failures/macro-runtime.md`).
+  ripple 9 or 21 mV, `doc/failures/macro-runtime.md`); the controller of
+  commit 81faa60 moved load1 at tt from the first to the second.
+- The controller's constraints bound the comparator levels at 3.6 ns after
+  CLK rises, the slowest decision at 10 mV with its shifters.  An evaluation
+  a few mV from the threshold takes longer: in dr3_shift at ss_cold the 2 mV
+  step resolved 5.6 ns after the edge.  The level is still taken at the next
+  rising edge, 10 ns after its evaluation began, but static timing covers
+  the 3.6 ns case only; the whole-macro benches run the controller's netlist
+  with such decisions in the loop.

@@ -83,8 +83,49 @@ buffered.  Each step, `make flow` on the working tree:
 | input ports alone buffered | +0.79 ns | ST3 |
 | run ends decoded again (21 flip-flops, kept) | +0.78 ns | ST3; register to register +1.09 ns, from C1..C3 +1.05 ns |
 
-The kept design: FLOW_FIGURES
+The kept design: 21 flip-flops (18 before), all dfrtp_1; 1,018 transistors
+in the macro's netlist (841 before, of the macro's 1,700 MOSFETs; now about
+1,880).  In `.ci/run` on a clean clone of commit 81faa60 the `logic_flow`
+bench gave no routing violation, setup +0.78 ns (slow) and +4.50 ns (fast),
+hold +0.26 ns at both views: the four locked slack rows are met.  The RTL
+bench, the gate-level reset test and the bench around the model pass (0
+failures each), and over 400,000 cycles of random levels, resets and enables
+in Icarus (a scratch bench, not kept) the new RTL's ST0..3 equalled those of
+commit 371480d's RTL in every cycle.
 
 ## The macro
 
-MACRO_FIGURES
+Layer 1 on load1 (1 mA on layer 1 alone, 3 us), before (commit 371480d,
+`signoff sim signoff/glass_ladder.toml load1 --corner ss_hot,ff_hot` on its
+files, and `.ci/run` on commit 6307b4d at tt) and after (`.ci/run` on a clean
+clone of commit 81faa60):
+
+| corner | minimum before | minimum after | ripple before | ripple after | efficiency before | efficiency after |
+|---|---|---|---|---|---|---|
+| tt | 1.3964 V | 1.3943 V | 8.1 mV | 21.3 mV | 57.2 % | 56.9 % |
+| ss_hot | 1.3661 V | 1.3665 V | 5.6 mV | 4.9 mV | 49.3 % | 49.2 % |
+| ff_hot | 1.3835 V | 1.3828 V | 40.0 mV | 41.6 mV | 57.3 % | 57.1 % |
+
+The ss_hot and ff_hot figures before are those of `.ci/run` on commit
+6307b4d to the last digit given there (1.3661 V, 40.03 mV, 49.34 %).
+
+The controller's function is the same cycle for cycle, so the moves come
+from the circuit around it: the trip is now taken at the rising edge, where
+before a level that settled after the falling edge waited a cycle more; and
+the controller draws a little more (the logic's share of the balanced power
+61 uW, 57 before).  At tt the loop has more than one limit cycle (README,
+section 14), and this change moved it from an 8 mV cycle to a 21 mV one
+(ripples like those of the two runs with and without `bypass` in
+`doc/failures/macro-runtime.md`); 1.2 us of load1 at tt, 4.5 V and -20 C
+moved the other way, from 21.9 to 9.4 mV (`signoff sim
+signoff/glass_ladder.toml load1_short --corner tt` on commit 371480d and on
+the first cut of this controller, side by side).  Every locked row of the macro is met at every corner
+(`.ci/run` on 81faa60); the stretch row of 30 mV ripple is still missed at
+ff_hot alone.
+
+The same load1_short runs, four of them at once for each commit, took 66.9
+one-core minutes before and 70.1 with the first cut of this controller
+(1,094 transistors, two flip-flops more than the kept one): 4.8 % more.  The
+whole `.ci/run` on 81faa60 took 98 min and 759 one-core minutes (README,
+section 9), against 104 min and 791 on commit 6307b4d on another machine of
+the same kind.
