@@ -124,7 +124,7 @@ wall time of that try on this machine (8 cores):
 | `make trim SEED=7` | the seed's mismatch sample trimmed at 27 C at each corner's process and passives; prints corner, rail, code and threshold before and after trim | `make trim SEED=7` (JOBS=4) on a clean clone of 81faa60, beside a `.ci/run` of 7bda103 | 3.9 min |
 | `make core` | DRC, LVS, C-only extraction and the block rows of the three drawn cells, then the comparator's delay on the extracted core at every corner | `make core` on the same clone, beside the same run | 2.1 min |
 | `make model` | the model bench at CORNER (tt by default): every block characterised, the model and 0.6 µs of load1 on transistors | `make model` (tt) on the same clone, `make build` included, beside the same run | 12.6 min |
-| `make datasheet COMMIT=HASH` | `doc/datasheet.md` from the sign-off run in `build/signoff` | `make datasheet COMMIT=81faa60` in the clean clone of `.ci/run`: stopped, as it should, on `unit_toggle_energy`'s status 'error' (that run's `out_of_reach` named no record files, mended in 7bda103); not regenerated yet, so `doc/datasheet.md` is still of 6307b4d | 0.4 s |
+| `make datasheet COMMIT=HASH` | `doc/datasheet.md` from the sign-off run in `build/signoff` | `make datasheet COMMIT=7bda103` in the clean clone of a second `.ci/run` (7bda103: 108 min, SIGNOFF OPEN, the same 44 of 45 items met; the first tries above ran beside its first 20 min), which wrote `doc/datasheet.md`; on 81faa60's run it stopped, as it should, on `unit_toggle_energy`'s status 'error' (that run's `out_of_reach` named no record files, mended in 7bda103) | 5.7 s |
 
 signoff draws no single mismatch sample, so `make trim SEED=7` runs the pair
 that `--seed 7` draws (`--samples 2`, samples 70001 and 70002) and prints the
