@@ -322,3 +322,9 @@ same commit.
        ``.ci/run`` on a clean clone of 81faa60 the eight rows and
        ``l1_min_typical`` (1.3943 V at tt) are judged from the limits
        file and met.
+   * - D-1
+     - low
+     - The documents overstated two margins: ctrl_power's kit cells lack
+       junctions and wiring; cmp_delay named no comparator or clock edge.
+     - Datasheet sections 4 and 7, README sections 1 and 14 say so.
+     - Words only; both rows met.

@@ -61,6 +61,19 @@ CELL_HEADER = re.compile(r"^\* (\S+?)(, extracted by Magic)?$")
 SHOWN_UNITS = {"uW": "µW", "us": "µs", "ratio": "", "count": "", "": ""}
 PLOTS = ("trim_thresholds.png", "layer1.png", "efficiency.png", "load_steps.png")
 
+# What a row's bench simulates that the row's words do not say, printed after a
+# table that holds the row; {limit} is the row's limit.  cmp_delay: the cmpdelay
+# bench's circuit and clock; ctrl_power: the balanced bench's view of gl_ctrl.
+ROW_NOTES = {
+    "cmp_delay": "The `cmp_delay` figure is measured on layer 2's comparator with its string, "
+                 "CLK from a 100 ps edge through 100 Ω, CLK rising 50 % to DP or DN 50 %; in "
+                 "the macro the clock buffer's and clock shifters' slower edges make the "
+                 "decision later.",
+    "ctrl_power": "The `ctrl_power` figure simulates gl_ctrl's kit cells from the kit's SPICE "
+                  "netlists, without junction areas, in-cell or routed wiring, so its logic "
+                  "share and total read low and the margin to {limit} is smaller than shown.",
+}
+
 
 class DatasheetError(Exception):
     """An input that cannot give the datasheet."""
@@ -720,6 +733,16 @@ def entry_table(entries):
                            status_text(e), e.tag, e.run] for e in entries])
 
 
+def row_notes(entries):
+    """The notes of ROW_NOTES on these entries' rows, a paragraph each, for after their table."""
+    lines = []
+    for entry in entries:
+        if entry.row.name in ROW_NOTES:
+            limit = bound(entry.row.high, entry.row.unit) if entry.row.high is not None else ""
+            lines += ["", ROW_NOTES[entry.row.name].format(limit=limit)]
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
@@ -1000,7 +1023,7 @@ class Sheet:
                  "at the typical corner (tt), its worst value over the corners with the corner's "
                  "name, and its status in run S. Ranges run over mismatch samples and the three "
                  "rails. Stretch rows gate nothing.", ""]
-        lines += entry_table(specification)
+        lines += entry_table(specification) + row_notes(specification)
         lines += ["", "The project's own rows follow with the same columns. Some of them run at "
                       "crossings of process, passives, supply and temperature outside the five "
                       "corners, which their worst values name.", ""]
@@ -1088,7 +1111,7 @@ class Sheet:
         entries = [self.macro.entry("cmp_delay")]
         entries += [run.entry("ls_delay_block") for cell, run in self.cells if cell == "gl_ls"]
         entries += [self.macro.entry("chain_delay")]
-        lines += entry_table(entries) + [""]
+        lines += entry_table(entries) + row_notes(entries) + [""]
         flow = [e for e in self.macro.entries if e.row.bench == FLOW_BENCH]
         if flow:
             lines += ["The synthesised controller's timing after placement and routing, from its "

@@ -52,6 +52,13 @@ with its corners.
 | flow setup slack, slow and fast views, 5 % derate (logic_flow) | ≥ 0 ns | +0.78 ns slow, +4.50 ns fast | run once | met |
 | flow hold slack, slow and fast views, 5 % derate (logic_flow) | ≥ 0 ns | +0.26 ns slow, +0.26 ns fast | run once | met |
 
+The cmp_delay figure is measured on layer 2's comparator with its string, CLK
+from a 100 ps edge through 100 Ω, CLK rising 50 % to DP or DN 50 %; in the
+macro the clock buffer's and clock shifters' slower edges make the decision
+later.  The ctrl_power figure simulates gl_ctrl's kit cells from the kit's
+SPICE netlists, without junction areas, in-cell or routed wiring, so its logic
+share and total read low and the margin to 300 µW is smaller than shown.
+
 The controller was redesigned on commit 81faa60 so that it meets timing at
 the slow Liberty view (section 11, finding R4-1 of the review): the same
 function, cycle for cycle, with the comparator levels taken at the rising
@@ -67,7 +74,8 @@ it back; the shifter's bias is now an lvt device with 11 times that current
 (`doc/failures/startup-ss-cold.md`, review entry C-1).  The stretch row of
 30 mV ripple is missed at ff_hot (41.6 mV) and met at the other corners.  The
 controller power at balanced loads splits into 61 µW of logic and clock
-buffers, 54 µW of comparators, 105 µW of shifters (their bias included) and
+buffers (kit cell netlists without junction areas or wiring, so this share
+reads low), 54 µW of comparators, 105 µW of shifters (their bias included) and
 28 µW of strings; the phase generators are idle because no unit toggles.
 At tt layer 1 sees 2.36 unit toggles a cycle with a proactive group of 2.05
 units on average.
@@ -519,7 +527,8 @@ model, schematic or extracted with its corner and run.
   capacitor of the kit's junction value: the kit's `diode_pw2dn` card makes
   tens of µA out of round-off (`doc/failures/kit-pwell-diode.md`).
 - The kit's hd cell netlists carry no junction areas, so the controller's
-  switching power is somewhat low.
+  switching power, and with it ctrl_power, reads low, by more than the margin
+  to 300 µW would suggest.
 - Only the core is drawn (gl_cmp, gl_trim, gl_ls); the power stage, phase
   generators and controller are simulated from their schematics and
   synthesised netlist.

@@ -130,6 +130,10 @@ The table below gives each row of the specification with its limit, its value at
 | Layer 1 peak-to-peak ripple, 1 mA on layer 1 alone (`l1_ripple_stretch`) | ≤ 30 mV | 21.3 mV | 41.56 mV (ff_hot) | stretch, missed by 1 of 5 values | extracted core, schematic rest | S |
 | Efficiency with two layers loaded (model) (`eff_two_layers`) | ≥ 60 % | 73.61 % | 65.94 % (ss_hot) | stretch, met | model | S |
 
+The `cmp_delay` figure is measured on layer 2's comparator with its string, CLK from a 100 ps edge through 100 Ω, CLK rising 50 % to DP or DN 50 %; in the macro the clock buffer's and clock shifters' slower edges make the decision later.
+
+The `ctrl_power` figure simulates gl_ctrl's kit cells from the kit's SPICE netlists, without junction areas, in-cell or routed wiring, so its logic share and total read low and the margin to 300 µW is smaller than shown.
+
 The project's own rows follow with the same columns. Some of them run at crossings of process, passives, supply and temperature outside the five corners, which their worst values name.
 
 | row | limit | typical (tt) | worst (corner) | status | netlist | run |
@@ -213,6 +217,8 @@ The clock reaches the comparators of layers 2 and 3 through up shifters, and the
 | Comparator delay at 10 mV overdrive, its layer at 1.32 V (extracted core) (`cmp_delay`) | ≤ 3 ns | 1.423 ns | 2.034 ns (ss_cold) | met | extracted | S |
 | Shifter delay from a phase line driven like gl_phase's, S or R rising 50 % to OUT 50 %, worst of three shifters in three layers over six edges each (`ls_delay_block`) | ≤ 0.6 ns | 0.2979 ns | 0.4312 ns (ss_hot) | met | extracted | C3 |
 | Shifter delay from its phase line, worst edge (`chain_delay`) | ≤ 0.6 ns | not run at tt (ff_hot, ss_cold only) | 0.4097 ns (ss_cold, sample 16) | met | extracted gl_ls, schematic rest | S |
+
+The `cmp_delay` figure is measured on layer 2's comparator with its string, CLK from a 100 ps edge through 100 Ω, CLK rising 50 % to DP or DN 50 %; in the macro the clock buffer's and clock shifters' slower edges make the decision later.
 
 The synthesised controller's timing after placement and routing, from its OpenROAD flow, is listed below.
 
