@@ -56,6 +56,16 @@ def test_samples_at_tt_give_a_range(tmp_path):
     assert datasheet.worst(row(min=1.385), found)[0].place() == "ss_hot, -20 C, sample 1"
 
 
+def test_row_notes_follow_their_rows_with_the_rows_limit():
+    power = datasheet.Row({"name": "ctrl_power", "about": "Control", "figure": "balanced.p_uw",
+                           "unit": "uW", "max": 300}, "test")
+    entries = [datasheet.Entry(r, [], Status("met"), "schematic", "S") for r in (row(min=1.32), power)]
+    notes = datasheet.row_notes(entries)
+    assert notes[0] == "" and len(notes) == 2
+    assert notes[1].startswith("The `ctrl_power` figure") and "margin to 300 µW" in notes[1]
+    assert datasheet.row_notes(entries[:1]) == []
+
+
 # ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
